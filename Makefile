@@ -1,0 +1,69 @@
+CELLS := ibrel_edfrtp_1
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+JOBS ?= $(shell nproc)
+
+# xschem exits 1 without a word when HOME is missing, so it gets its own.
+XSCHEM_HOME := $(CURDIR)/build/home
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
+
+.PHONY: all netlists layout lef extract views check signoff test clean
+.DELETE_ON_ERROR:
+
+all: netlists layout lef
+
+netlists: $(NETLISTS)
+layout: $(GDS)
+lef: $(LEFS)
+
+# xschem exits 0 when a symbol is missing and writes the device as a comment.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	@rm -f $@
+	@HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/netlist/$*.log 2>&1 \
+	  || { tail -20 build/netlist/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; exit 1; }
+	@echo "netlist  $*"
+
+# One Magic session draws the cell and writes its GDS and LEF.
+build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
+	@mkdir -p build/gds build/lef build/mag
+	@rm -f build/gds/$*.gds build/lef/$*.lef
+	@CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lib/build.tcl \
+	  > build/mag/$*.log 2>&1 < /dev/null
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -20 build/mag/$*.log; exit 1; }
+	@echo "layout   $*"
+
+extract: all
+	signoff extract signoff/ibrel.toml
+
+# Copy the rebuilt views over the committed ones, which sign-off holds equal.
+views: lef
+	cp $(LEFS) lef/
+
+check:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/ibrel.toml
+
+# Each stage prints its time, which .ci/run collects.
+timed = s=$$(date +%s); $(2); r=$$?; echo "time  $(1)  $$(( $$(date +%s) - s )) s"; exit $$r
+
+test:
+	@$(call timed,check,$(MAKE) --no-print-directory check)
+	@$(call timed,build,$(MAKE) --no-print-directory -j$(JOBS) all)
+	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+Design review findings
+======================
+
+Ibrel is a library of low-energy flip-flops that sit in sky130_fd_sc_hd rows. This table lists each finding of the design review of the library plan, which came before any cell was drawn, with its failing case, how much it mattered, the fix we made to the plan, and the test or run that now covers it. Where the covering part is not built yet, we name the step of the plan's order of work that brings it and the row that stands for it in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - xschem in batch writes the top cell's ``.subckt`` line as a comment, and with an empty HOME it cannot find the kit's symbols. LVS and ``signoff extract`` then see no cell.
+     - blocks
+     - We netlist with ``top_is_subckt`` set, through a project xschemrc that adds the kit's xschem library, with HOME in a folder under build/. The port order is that of the pin instances, which follows the kit.
+     - The netlist step of ``make`` (build/netlist), which stops when the ``.subckt`` line is missing, and lvs in ``signoff run``.
+   * - R2
+     - Magic extracts a 0.36 um nfet as special_nfet_01v8, but the plain xschem symbol writes nfet_01v8, which has no model bin below 0.42 um. A schematic simulation stops on a missing model name.
+     - blocks
+     - Every nfet narrower than 0.42 um is drawn as special_nfet_01v8 in the schematic, as the cell template says.
+     - lvs in ``signoff run`` and the schematic simulation.
+   * - R3
+     - The planned rule-table test would fail on the installed tech file. li.6 has two identical lines, diff/tap.2 is a pair of edge4way lines, LU.2 and LU.3 keep the tap reach in grow chains, some ids have prefixes or dots, and some keywords carry no message.
+     - blocks
+     - The parser reads edge4way and cifmaxwidth lines, counts identical lines once, sums the tap reach from the grow chains against 15 um, accepts the wider id forms, lists message-less keywords and takes the unit from the style's scale.
+     - Not built yet. The rule table test comes in step 5 of the plan and stands as ``rules:table-test``.
+   * - R4
+     - A ``vectors`` sequence on ibrel_edfbbp_1 would turn off sign-off's re-simulation of its constraints and pulse widths, so a swapped recovery edge would pass.
+     - wrong result
+     - No cell sets ``vectors``. The release order of SET_B and RESET_B is shown by a bench on the extracted netlist with spec rows, and a release at the same instant is not modelled.
+     - No cell sets ``vectors`` in the sign-off configuration, so arcs in ``signoff run`` re-simulates the constraints of ibrel_edfrtp_1 once it has Liberty. The bench and the characteriser fault come with ibrel_edfbbp_1 and the characteriser (steps 3 and 6), as ``ibrel_edfbbp_1:benches`` and ``fault:setup-recovery-swap``.
+   * - R5
+     - Clock-pin energy taken as the charge into CLK over a whole cycle comes out near zero, because the charge flows back on the falling edge.
+     - wrong result
+     - Clock-pin energy is VDD times the charge delivered into CLK while it rises, and a known capacitor in place of the cell must give C V^2.
+     - Not built yet. The energy bench and its capacitor check come in step 7, as ``energy:bench``.
+   * - R6
+     - The lc exemption in the duplicate test looked only at D static, so a conditional-clocking cell passed by construction while costing more with D toggling.
+     - wrong result
+     - An lc cell joins the library only while its total clock energy is at most 0.8 of its kit twin's with D static and below 1.0 with D toggling, at tt and at ss.
+     - Not built yet. The duplicate test with cases on both sides of each bound comes in step 7, as ``energy:duplicate-test``, and each lc cell has its own row.
+   * - R7
+     - About 1,600 transients per cell and corner, with about 11 s of model loading in every ngspice process, cost three times the characterisation budget, and 13 cells at two corners overrun an hour of CI on two cores.
+     - blocks at growth
+     - The budget is a count of transients. Decks include the combined models directly, one process runs a whole sweep, constraints use a bracketed secant search, Liberty is merged from one fragment per cell and corner, and ff is priced before it is added.
+     - The stage times that the CI script prints on every run. The characteriser and the transient target are not built yet, as ``char:characteriser``, ``budget:transients`` and ``corner:ff_n40C_1v95``.
+   * - R8
+     - Magic grows nsdm, psdm and hvtp only around devices, so the implant edges stop inside the cell and nsdm.1, psdm.1 and hvtp.2 fail against a neighbour.
+     - costly
+     - The drawing scripts paint full-width mask-hint bands at the kit's edges, measured from the kit's layouts.
+     - drc and abutment in ``signoff run`` against sky130_fd_sc_hd__tapvpwrvgnd_1 and sky130_fd_sc_hd__dfbbp_1, and tests/edges.test.
+   * - R9
+     - A ratioed or contended write that fails in 1% of instances still passes all of 30 mismatch samples about three times in four.
+     - wrong result
+     - A contended node is judged by a margin whose mean less 4.5 sigma over 30 fixed-seed samples must stay above zero.
+     - Not built yet. The topology study comes in step 4, as ``study:topology``. The second review below widens its corners.
+   * - R10
+     - With dfbbp_1 among the abutment partners, 13 cells give more than the 500 junctions that sign-off lays.
+     - wrong result at growth
+     - ``library.abuts`` names the tap cell and dfbbp_1, the junction count is read from each run, and the configuration is split before it reaches 500.
+     - abutment in ``signoff run``, whose junction count the CI script prints from the run's report. The split itself stands as ``abutment:split``.
+   * - R11
+     - A tap-reach fault planted in the floorplan runs the whole flow again in its copy and can fail the routed check on an unrelated rule.
+     - costly
+     - The fault deletes tap instances from a copy of the finished block, and the test shows that the markers are LU.2 or LU.3.
+     - Not built yet. The fault comes with the routed block in step 2, as ``fault:tap-reach`` and ``ibrel:routed``.
+   * - R12
+     - The cell table named dfbbp_2 as a kit twin, and the kit has no such cell.
+     - minor
+     - The drive 2 cells are compared with dfrtp_2 and dfbbn_2.
+     - Not built yet. The energy bench's cell list comes in step 7, as ``energy:bench``, and the drive 2 cells stand as ``ibrel_edfrtp_2:cell`` and ``ibrel_edfbbp_2:cell``.
+
+Second review
+-------------
+
+A second review of the plan found one more case for the ratioed nodes of the topology study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - status
+   * - 1
+     - Judging ratioed nodes only at ss and ff misses the worst ratio of N to P strength, which comes from global skew at sf and fs. For example, a write ratio of 1.5 with a sigma of 0.10 keeps a margin of 0.50 less 0.45, or +0.05, at ss and ff. With the nfet 15% weaker and the pfet 15% stronger the ratio falls to 1.11 and the margin to -0.34.
+     - wrong result
+     - The margin, the mean less 4.5 sigma over 30 fixed-seed mismatch samples, is taken at ss, ff, sf and fs, each at the supply and temperature extremes. A topology is kept only if it passes at all of them.
+     - The topology study is not built yet and stands as ``study:skew-corners``. ibrel_edfrtp_1 has no ratioed write, because each of its storage nodes is written through a transmission gate while its feedback device is clocked off, so the case does not apply to it.

@@ -1,0 +1,96 @@
+# Ibrel row-cell template: one unithd row, tapless, met1 rails, full-width
+# implant bands at the kit's edges.
+
+namespace eval ::ibrel::draw {
+    variable height 2.72
+    variable site 0.46
+    variable rail_width 0.48
+    variable width 0
+    # magscale 1 2: the internal unit is 0.005 um
+    variable unit 0.005
+}
+
+proc ::ibrel::draw::iu {v} {
+    variable unit
+    return [expr {round($v / $unit)}]
+}
+
+proc ::ibrel::draw::um {v} {
+    return [format %.3fum [expr {[iu $v] * 0.005}]]
+}
+
+proc ::ibrel::draw::rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
+    if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Cell frame: rails, wells, implant bands, boundary and LEF properties.
+proc ::ibrel::draw::frame {cell sites} {
+    variable height
+    variable site
+    variable rail_width
+    variable width
+
+    tech unlock scnmos
+    tech unlock scpmoshvt
+    drc off
+    snap internal
+    load $cell -force
+    set width [expr {$sites * $site}]
+    set h $height
+    set r [expr {$rail_width / 2.0}]
+
+    # met1 rails with li1 under them
+    rect metal1 0 [expr {-$r}] $width $r
+    rect metal1 0 [expr {$h - $r}] $width [expr {$h + $r}]
+    set li [expr {[::ibrel::rules::value li.1] / 2.0}]
+    rect locali 0 [expr {-$li}] $width $li
+    rect locali 0 [expr {$h - $li}] $width [expr {$h + $li}]
+    set c [expr {[::ibrel::rules::value ct.1] / 2.0}]
+    for {set i 0} {$i < $sites} {incr i} {
+        set x [expr {($i + 0.5) * $site}]
+        rect viali [expr {$x - $c}] [expr {-$c}] [expr {$x + $c}] $c
+        rect viali [expr {$x - $c}] [expr {$h - $c}] [expr {$x + $c}] [expr {$h + $c}]
+    }
+
+    # wells
+    lassign [::ibrel::rules::template_band nwell] nb nt nl nr
+    rect nwell [expr {-$nl}] $nb [expr {$width + $nr}] $nt
+    # pwell only names the body of the nfets for extraction; it has no mask
+    rect pwell 0 0.105 $width 0.985
+
+    # implant bands as mask hints, in internal units
+    foreach {layer prop} {nsdm MASKHINTS_NSDM psdm MASKHINTS_PSDM hvtp MASKHINTS_HVTP} {
+        lassign [::ibrel::rules::template_band $layer] yb yt xl xr
+        property $prop "[iu [expr {-$xl}]] [iu $yb] [iu [expr {$width + $xr}]] [iu $yt]"
+    }
+    property FIXED_BBOX "0 0 [iu $width] [iu $h]"
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+    return $width
+}
+
+# A port: label on a layer, made a port in the top cell.
+proc ::ibrel::draw::pin {name layer x1 y1 x2 y2 index class use} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+# Supply ports in the kit's form.
+proc ::ibrel::draw::supply_ports {first} {
+    variable height
+    variable width
+    set r [expr {$::ibrel::draw::rail_width / 2.0}]
+    set h $height
+    set x [expr {$::ibrel::draw::site / 2.0}]
+    pin VGND metal1 0 [expr {-$r}] $width $r $first inout ground
+    pin VNB pwell [expr {$x - 0.085}] 0.2 [expr {$x + 0.085}] 0.3 [expr {$first + 1}] inout ground
+    pin VPB nwell [expr {$x - 0.085}] [expr {$h - 0.3}] [expr {$x + 0.085}] [expr {$h - 0.2}] [expr {$first + 2}] inout power
+    pin VPWR metal1 0 [expr {$h - $r}] $width [expr {$h + $r}] [expr {$first + 3}] inout power
+}

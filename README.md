@@ -1,0 +1,61 @@
+# Ibrel
+
+Ibrel is a small library of low-energy flip-flops for SKY130. Its cells are tapless row cells on the unithd site, so they sit in the same rows as sky130_fd_sc_hd and abut the kit's cells and its tap cell in every flip. The library fills two holes in the kit. The kit has enable flops only without set or reset, and its set and reset flops spend more clock energy than we want at 1.8 V.
+
+## The first cell
+
+ibrel_edfrtp_1 is a rising-edge flop with a data enable and an asynchronous active-low reset. On a rising edge of CLK it stores D while DE is high and keeps its state while DE is low, so `next_state = (D&DE) | (IQ&!DE)`. While RESET_B is low the flop is cleared and Q is 0, whatever CLK does.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock, rising edge |
+| D | input | data |
+| DE | input | data enable, active high |
+| RESET_B | input | asynchronous reset, active low |
+| Q | output | stored state |
+| VPWR | supply | power rail |
+| VGND | ground | ground rail |
+| VPB | body | nwell, tied by the kit's tap cell |
+| VNB | body | pwell, tied by the kit's tap cell |
+
+The other cells of the plan follow in later releases.
+
+## Building and testing
+
+    make
+    make test
+
+`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+
+The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet. SIGNOFF FAIL and SIGNOFF ERROR fail the run.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| GNU make | the build and test entry point |
+| tclsh with tcllib and tcltest | our tests and scripts |
+| xschem | netlists from the schematics |
+| magic | drawing the layouts and writing GDS and LEF |
+| netgen | LVS, run by sign-off |
+| ngspice | simulation, for characterisation and in sign-off |
+| klayout and its Python module | DRC in sign-off, with the Python in $PYTHON_EXE |
+| signoff | the sign-off command |
+
+The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_EXE defaults to /opt/eda/bin/python3.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| xschem/ | schematics, one per cell, and the project xschemrc |
+| layout/ | Magic Tcl drawing scripts, one per cell, with shared procedures in layout/lib/ |
+| rules/ | the rule table and the kit edge measurements |
+| lef/, lib/, verilog/ | committed views, rebuilt on every run and held equal to the committed copy |
+| char/ | the characteriser and its deck templates |
+| benches/ | ngspice benches for energy, state sequences and studies |
+| block/ | the routed block with its RTL, flow configuration and constraints |
+| signoff/ | the sign-off configuration, its limits and the pending list |
+| tests/ | tcltest files, with inputs in tests/cases/, files from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |
+| doc/ | reStructuredText documents, among them the design review table |
+| build/ | everything `make` builds, never committed |
