@@ -13,39 +13,38 @@ namespace eval ::ibrel::draw {
         b1  g DE   den  0.36 0.42 0.34
         b2  c m0   m0   0.34
         b3  g den  DE   0.36 0.42 0.34
-        b4  c sb   sb   0.5
-        d1  c VGND VPWR
-        d2  g CLK  CLK  0.42 0.64
-        d3  c ckb  ckb  0.34
-        d4  c VGND VPWR
-        d5  g ckb  ckb  0.42 0.64 0.34
-        d6  c ckp  ckp  0.34
+        b4  c sb   sb   0.37
+        d1  c ckb  ckb
+        d2  g CLK  CLK  0.42 0.64 0.34
+        d3  c VGND VPWR
+        d4  g ckb  ckb  0.42 0.64
+        d5  c ckp  ckp  0.34
         c1  c m0   m0
         c2  g ckb  ckp  0.36 0.42 0.34
         c3  c ma   ma   0.34
         c4  g ckp  ckb  0.42 0.42 0.34
-        c5  c -    mf   0.45
-        c6  g RESET_B RESET_B 0.42 0.42 0.51
+        c5  c -    mf   0.42
+        c6  g RESET_B RESET_B 0.42 0.42 0.48
         c7  c -    VPWR 0.24
         c8  g mb   mb   0.42 0.42 0.24
-        c9  c VGND mf   0.34
+        c9  c VGND mf
         c10 c =    VPWR
         c11 g ma   ma   0.42 0.42
         c12 c mb   mb   0.34
-        e1  c mb   mb   0.9
+        e1  c mb   mb   0.68
         e2  g ckp  ckb  0.36 0.42 0.34
         e3  c sa   sa   0.34
         e4  g ckb  ckp  0.42 0.42 0.34
-        e5  c -    sf   0.34
+        e5  c -    sf
         e6  g sb   sb   0.42 0.42 0.34
         e7  c VGND VPWR 0.34
-        e8  g RESET_B RESET_B 0.42 0.42 0.34
+        e8  g RESET_B RESET_B 0.42 0.42
         e9  c -    sb
         e10 g sa   sa   0.42 0.42
         e11 c sb   VPWR 0.36
         e12 c VGND =
-        e13 g sb   sb   0.65 1.0  0.34
-        e14 c Q    Q    0.34
+        e13 g sb   sb   0.65 1.0
+        e14 c Q    Q
     }
 
     set right [place $cols]
@@ -62,6 +61,7 @@ namespace eval ::ibrel::draw {
     set y3 1.80
     set y4 2.195
     set jog 1.85
+    set jogd 1.88
 
     # DE and D inverters, enable mux
     li $x(a1) 0.5 $x(a1) 2.2
@@ -85,22 +85,22 @@ namespace eval ::ibrel::draw {
     gate_to b3 p 1.745
     pcon $x(b3) 1.745
     li $x(b3) 1.745 $x(b3) $y4
-    mcon $x(b3) $y4
+    mcon $x(b3) $y4 v
     m1 $x(a2) $y4 $x(b3) $y4
     li $x(b2) 0.5 $x(b2) 2.2
     mcon $x(b2) $y3
     li $x(b4) 0.5 $x(b4) 2.2
-    mcon $x(b4) $y4
+    mcon $x(b4) $y4 v
 
     # clock buffers
-    pcon $x(d2) $hi
+    li $x(d1) 0.5 $x(d1) 2.2
+    mcon $x(d1) $y1
+    pcon $x(d2) $hi v v
     li $x(d2) 1.1 $x(d2) 1.7
-    li $x(d3) 0.5 $x(d3) 2.2
-    mcon $x(d3) $y1
-    pcon $x(d5) $lo
-    mcon $x(d5) $y1
-    li $x(d6) 0.5 $x(d6) 2.2
-    mcon $x(d6) $y2
+    pcon $x(d4) $lo v v
+    mcon $x(d4) $y1
+    li $x(d5) 0.5 $x(d5) 2.2
+    mcon $x(d5) $y2
 
     # master latch
     li $x(c1) 0.5 $x(c1) 2.2
@@ -117,11 +117,11 @@ namespace eval ::ibrel::draw {
     li $x(c3) 0.5 $x(c3) 2.2
     mcon $x(c3) $y3
     gate_to c4 n $hi
-    pcon $x(c4) $hi
+    pcon $x(c4) $hi v v
     mcon $x(c4) $hi
-    set xd [expr {$x(c4) + 0.45}]
-    poly $x(c4) 2.065 $x(c4) $jog $xd $jog $xd $lo
-    pcon $xd $lo
+    set xd [expr {$x(c4) + 0.42}]
+    poly $x(c4) 2.065 $x(c4) $jogd $xd $jogd $xd $lo
+    pcon $xd $lo v v
     mcon $xd $lo
     li $x(c5) 2.2 $x(c5) 1.825 $x(c9) 1.825 $x(c9) 2.2
     pcon $x(c6) $lo v v
@@ -161,8 +161,9 @@ namespace eval ::ibrel::draw {
     li $x(e6) $hi $x(e6) $y4
     mcon $x(e6) $y4
     pcon $x(e8) $lo v v
-    li $x(e8) $lo $x(e8) $y0
-    mcon $x(e8) $y0
+    li $x(e8) $lo $x(e9) $lo $x(e9) $y0
+    rect locali $x(e8) 0.765 $x(e9) $lo
+    mcon $x(e9) $y0
     mcon $x(e9) $y4
     pcon $x(e10) $hi v v
     li $x(e10) $hi $x(e10) $y3
@@ -173,15 +174,16 @@ namespace eval ::ibrel::draw {
 
     # output inverter
     set yq 1.165
-    pcon $x(e13) $yq
-    mcon $x(e13) $yq
-    m1 $x(e11) $yq $x(e13) $yq
+    set xq [expr {$x(e13) - 0.125}]
+    pcon $xq $yq
+    mcon $xq $yq
+    m1 $x(e11) $yq $xq $yq
     li $x(e14) 0.5 $x(e14) 2.2
 
     # clock and reset tracks
-    m1 $x(d3) $y1 $x(e4) $y1
-    m1 $x(d6) $y2 $x(e4) $y2
-    m1 $x(c6) $y0 $x(e8) $y0
+    m1 $x(d1) $y1 $x(e4) $y1
+    m1 $x(d5) $y2 $x(e4) $y2
+    m1 $x(c6) $y0 $x(e9) $y0
 }
 
 # ports in the kit's order
@@ -190,7 +192,7 @@ namespace eval ::ibrel::draw {
     pin CLK locali [expr {$x(d2) - $h}] 1.1 [expr {$x(d2) + $h}] 1.7 1 input clock
     pin D locali [expr {$x(a4) - $h}] 1.12 [expr {$x(a4) + $h}] 1.78 2 input signal
     pin DE locali [expr {$x(a2) - $h}] 1.1 [expr {$x(a2) + $h}] 1.8 3 input signal
-    pin RESET_B metal1 $x(c6) [expr {$y0 - 0.07}] $x(e8) [expr {$y0 + 0.07}] 4 input signal
+    pin RESET_B metal1 $x(c6) [expr {$y0 - 0.07}] $x(e9) [expr {$y0 + 0.07}] 4 input signal
     supply_ports 5
     pin Q locali [expr {$x(e14) - $h}] 0.5 [expr {$x(e14) + $h}] 2.2 9 output signal
 }

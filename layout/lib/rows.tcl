@@ -226,6 +226,15 @@ proc ::ibrel::draw::draw {} {
             } else {
                 set y2 [expr {min($y2, $::ibrel::draw::height - $railgap)}]
             }
+
+            # a rail contact takes one cut next to its rail, leaving the middle free
+            if {$token eq $rail} {
+                if {$side eq "n"} {
+                    set y2 [expr {$y1 + 2 * $c}]
+                } else {
+                    set y1 [expr {$y2 - 2 * $c}]
+                }
+            }
             set count [expr {int(($y2 - $y1 + [::ibrel::rules::value licon.2]) / $pitch + 1e-9)}]
             if {$count < 1} {error "column $name: no room for a $side contact"}
             set first [expr {($y1 + $y2) / 2.0 - ($count - 1) * $pitch / 2.0}]
