@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists layout lef extract views check signoff test clean
+.PHONY: all netlists layout lef extract views check bench signoff test clean np-ratio
 .DELETE_ON_ERROR:
 
 all: netlists layout lef
@@ -54,6 +54,12 @@ views: lef
 check:
 	tclsh tests/run.tcl
 
+# each cell's function on its schematic netlist
+bench: $(NETLISTS)
+	@for cell in $(CELLS); do \
+	  tclsh benches/function.tcl benches/$${cell}_function.sp build/netlist/$$cell.spice || exit 1; \
+	done
+
 signoff: all
 	signoff run signoff/ibrel.toml
 
@@ -63,7 +69,19 @@ timed = s=$$(date +%s); $(2); r=$$?; echo "time  $(1)  $$(( $$(date +%s) - s )) 
 test:
 	@$(call timed,check,$(MAKE) --no-print-directory check)
 	@$(call timed,build,$(MAKE) --no-print-directory -j$(JOBS) all)
+	@$(call timed,bench,$(MAKE) --no-print-directory bench)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:
 	rm -rf build
+
+# N to P drive ratio at the five process corners (second review, case 1)
+NP_CORNERS := tt ss ff sf fs
+np-ratio:
+	@mkdir -p build/np_ratio
+	@for c in $(NP_CORNERS); do \
+	  sed -e "s|PDKLIB|$(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/sky130.lib.spice|" \
+	      -e "s|CORNER|$$c|g" benches/np_ratio.sp > build/np_ratio/$$c.sp; \
+	  (cd build/np_ratio && ngspice -b $$c.sp > $$c.log 2>&1) || { cat build/np_ratio/$$c.log; exit 1; }; \
+	  grep "^$$c in_ua=" build/np_ratio/$$c.log || { echo "np-ratio: no result at $$c"; exit 1; }; \
+	done

@@ -46,8 +46,8 @@ foreach {- name time} [regexp -all -inline -line -nocase \
         {^\.meas\s+tran\s+(\w+)\s+find\s+v\(q\)\s+at\s*=\s*(\S+)} $text] {
     lappend samples [string tolower $name] $time
 }
-if {[dict size $samples] != [llength $expected]} {
-    fail "$deck samples Q [dict size $samples] times but expects [llength $expected] values"
+if {[dict size $samples] == 0 || [dict size $samples] != [llength $expected]} {
+    fail "$deck has [dict size $samples] samples of Q but [llength $expected] expected values"
 }
 
 # ngspice
@@ -57,7 +57,7 @@ if {$saved ne ""} {
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ibrel-function-[pid]]
     file mkdir $folder
     set stream [open [file join $folder .spiceinit] w]
-    puts $stream "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    puts $stream "set ngbehavior=hsa\nset ng_nomodcheck"
     close $stream
     if {![info exists env(PDK_ROOT)]} {
         set env(PDK_ROOT) /opt/pdk
@@ -67,21 +67,28 @@ if {$saved ne ""} {
     # Without stdbuf a message on stderr can land inside a printed value.
     set code [catch {exec stdbuf -oL ngspice -b [file normalize $deck] 2>@1} output options]
     file delete -force $folder
-    if {$code} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            fail "ngspice did not run: $output"
-        }
-        set lines [lrange [split [string trim $output] \n] end-5 end-1]
-        fail "ngspice exited with [lindex $status 2]:\n[join $lines \n]"
+    if {$code && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        fail "ngspice did not run: $output"
     }
 }
 
 # errors
-set errors [lsearch -all -inline -regexp [split $output \n] \
-    {(?i)error|fatal|could not|cannot|can't|unable|not found|undefined|aborted|too small|no such|failed}]
+set errors {}
+set lines [split $output \n]
+foreach index [lsearch -all -regexp $lines \
+        {(?i)error|fatal|could not|cannot|can't|unable|not found|undefined|aborted|too small|no such|failed}] {
+    lappend errors [string range [string trim [lindex $lines $index]] 0 119]
+    # the device line that the error is on
+    if {[string match "Error on line*" [lindex $lines $index]]} {
+        lappend errors [string range [string trim [lindex $lines $index+1]] 0 119]
+    }
+}
 if {[llength $errors] > 0} {
-    fail "ngspice reports errors:\n[join [lrange $errors 0 4] \n]"
+    fail "ngspice reports errors:\n[join [lrange $errors 0 5] \n]"
+}
+if {$saved eq "" && $code} {
+    set lines [lrange [split [string trim $output] \n] end-5 end-1]
+    fail "ngspice exited with [lindex [dict get $options -errorcode] 2]:\n[join $lines \n]"
 }
 
 # samples
@@ -99,7 +106,7 @@ foreach {name time} $samples expect $expected {
     if {![dict exists $printed $name]} {
         set value missing
         set verdict fail
-    } elseif {![string is double -strict [set value [dict get $printed $name]]]} {
+    } elseif {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} [set value [dict get $printed $name]]]} {
         set value "garbled '$value'"
         set verdict fail
     } else {

@@ -1,6 +1,6 @@
 * ibrel_edfrtp_1 function on the schematic netlist, tt 1.8 V 25 C
 * The netlist comes from $NETLIST. The model files of the kit's tt section are
-* included one by one, because .lib sky130.lib.spice tt takes about 11 s to load.
+* included one by one, because .lib sky130.lib.spice tt takes 5 to 11 s to load.
 
 * tt models
 .param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1

@@ -24,7 +24,7 @@ Findings of the first review
      - Magic extracts a 0.36 um nfet as special_nfet_01v8, but the plain xschem symbol writes nfet_01v8, which has no model bin below 0.42 um. A schematic simulation stops on a missing model name.
      - blocks
      - Every nfet narrower than 0.42 um is drawn as special_nfet_01v8 in the schematic, as the cell template says.
-     - lvs in ``signoff run`` and the schematic simulation.
+     - ``make bench``, which simulates the schematic netlist of each cell with the combined models and checks Q at every sample (benches/function.tcl, with its tests in tests/function.test). Sign-off's lvs takes special_nfet_01v8 as nfet_01v8, so it does not cover this finding. A copy of the netlist with the four 0.36 um devices as nfet_01v8 fails the bench on the missing model name, and that output is the case tests/cases/function_modelname.txt.
    * - R3
      - The planned rule-table test would fail on the installed tech file. li.6 has two identical lines, diff/tap.2 is a pair of edge4way lines, LU.2 and LU.3 keep the tap reach in grow chains, some ids have prefixes or dots, and some keywords carry no message.
      - blocks
@@ -79,7 +79,37 @@ Findings of the first review
 Second review
 -------------
 
-A second review of the plan found one more case for the ratioed nodes of the topology study.
+A second review of the plan found one more case for the ratioed nodes of the topology study. We ran the shortest simulation that shows it, ``make np-ratio``, which takes the saturation current of a 0.42 um nfet_01v8 and a 0.42 um pfet_01v8_hvt at 1.8 V and 25 C at each process corner of the combined models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nfet (uA)
+     - pfet (uA)
+     - ratio
+   * - tt
+     - 185.4
+     - 55.4
+     - 3.34
+   * - ss
+     - 145.3
+     - 42.1
+     - 3.45
+   * - ff
+     - 232.4
+     - 69.9
+     - 3.33
+   * - sf
+     - 214.3
+     - 41.5
+     - 5.17
+   * - fs
+     - 157.2
+     - 72.1
+     - 2.18
+
+ss and ff move the ratio by 3% at most, while the two skewed corners move it by +55% and -35%, so the case holds for the plan. In these model files the section named sf gives the stronger nfet and fs the stronger pfet, which is the reverse of the comment at the head of sky130.lib.spice. The study must therefore take both skewed corners and not trust the name to say which one is worst for a given node.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ The other cells of the plan follow in later releases.
     make
     make test
 
-`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, simulates each cell's schematic on its function bench (`make bench`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet. SIGNOFF FAIL and SIGNOFF ERROR fail the run.
 
