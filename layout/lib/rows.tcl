@@ -4,14 +4,14 @@
 # and either may end with a least distance from the previous column.
 # In a contact column a net is contacted, "-" is a node between two gates
 # with no contact, "=" is diffusion passing on to the next gate, and "x" is
-# no diffusion (a break). In a gate column "x" is no device in that row. place works out the x of every column from the
-# rules, and draw paints diffusion, gates, contacts and the li1 pads.
+# no diffusion (a break). In a gate column "x" is no device in that row.
+# place works out the x of every column from the rules, and draw paints
+# diffusion, gates, contacts and the li1 pads.
 
 namespace eval ::ibrel::draw {
     variable ybase_n 0.235
     variable ytop_p 2.485
     variable x
-    variable pad
     variable columns {}
 }
 
@@ -131,9 +131,7 @@ proc ::ibrel::draw::yrange {side w} {
 
 proc ::ibrel::draw::draw {} {
     variable x
-    variable pad
     variable columns
-    array unset pad
     set pw [expr {[::ibrel::rules::value poly.1a] / 2.0}]
     set ext [::ibrel::rules::value poly.8]
     set c [expr {[::ibrel::rules::value licon.1] / 2.0}]
@@ -248,7 +246,6 @@ proc ::ibrel::draw::draw {} {
                 if {$side eq "n"} {set lo 0} else {set hi $::ibrel::draw::height}
             }
             rect locali [expr {$cx - $c}] $lo [expr {$cx + $c}] $hi
-            set pad($name,$side) [list [expr {$cx - $c}] $lo [expr {$cx + $c}] $hi]
         }
     }
 }

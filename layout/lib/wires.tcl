@@ -70,3 +70,55 @@ proc ::ibrel::draw::gate_to {col side y} {
         poly $x($col) [expr {$ytop_p - $w}] $x($col) $y
     }
 }
+
+# Contact levels of split gates and the met1 tracks between the rails.
+namespace eval ::ibrel::draw {
+    variable lo 0.93
+    variable hi 1.43
+    variable track [list 0.525 $lo $hi 1.80 2.195]
+}
+
+proc ::ibrel::draw::y {n} {
+    variable track
+    return [lindex $track $n]
+}
+
+# li1 from a column's n contact to its p contact.
+proc ::ibrel::draw::spine {col} {
+    variable x
+    li $x($col) 0.5 $x($col) 2.2
+}
+
+# A gate half (or a whole gate, side "") with its contact at height y.
+proc ::ibrel::draw::gate_pad {col side y {dir h}} {
+    variable x
+    if {$side ne ""} {gate_to $col $side $y}
+    pcon $x($col) $y $dir v
+}
+
+# Split clock gate: the n half lands on the low track, the p half on the high.
+proc ::ibrel::draw::split_gate {col} {
+    variable x
+    variable lo
+    variable hi
+    gate_pad $col n $lo
+    mcon $x($col) $lo
+    gate_pad $col p $hi
+    mcon $x($col) $hi
+}
+
+# Crossed clock gate: the n half lands on the high track, and the p half is
+# carried on a poly jog at height jog to the low track at x + dx.
+proc ::ibrel::draw::crossed_gate {col dx jog {dir h}} {
+    variable x
+    variable lo
+    variable hi
+    variable ytop_p
+    set w [gate_width $col p]
+    gate_pad $col n $hi $dir
+    mcon $x($col) $hi
+    set xj [expr {$x($col) + $dx}]
+    poly $x($col) [expr {$ytop_p - $w}] $x($col) $jog $xj $jog $xj $lo
+    pcon $xj $lo $dir v
+    mcon $xj $lo
+}
