@@ -66,7 +66,12 @@ proc ::ibrel::draw::frame {cell sites} {
         lassign [::ibrel::rules::template_band $layer] yb yt xl xr
         property $prop "[iu [expr {-$xl}]] [iu $yb] [iu [expr {$width + $xr}]] [iu $yt]"
     }
-    property FIXED_BBOX "0 0 [iu $width] [iu $h]"
+    # Magic writes prBoundary and areaid.standardc at the fixed box
+    lassign [::ibrel::rules::template_band areaid.standardc] ab at al ar
+    if {$ab != 0 || $at != $h || $al != 0 || $ar != 0} {
+        error "the kit's areaid.standardc band $ab $at does not fit a $h um row"
+    }
+    property FIXED_BBOX "0 [iu $ab] [iu $width] [iu $at]"
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"
