@@ -83,5 +83,6 @@ np-ratio:
 	  sed -e "s|PDKLIB|$(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/sky130.lib.spice|" \
 	      -e "s|CORNER|$$c|g" benches/np_ratio.sp > build/np_ratio/$$c.sp; \
 	  (cd build/np_ratio && ngspice -b $$c.sp > $$c.log 2>&1) || { cat build/np_ratio/$$c.log; exit 1; }; \
-	  grep "^$$c in_ua=" build/np_ratio/$$c.log || { echo "np-ratio: no result at $$c"; exit 1; }; \
+	  grep "^$$c in_ua=[0-9]" build/np_ratio/$$c.log && grep "^$$c in_tran_ua=[0-9.]* ip_tran_ua=[0-9]" build/np_ratio/$$c.log \
+	    || { echo "np-ratio: no result at $$c"; exit 1; }; \
 	done
