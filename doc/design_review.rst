@@ -109,7 +109,7 @@ A second review of the plan found one more case for the ratioed nodes of the top
      - 72.1
      - 2.18
 
-The same run measures each current a second way, from the time the device takes to move a 100 fF node by 0.2 V, and at every corner that figure lies 1% to 3% below the DC one, as the smaller drain voltage leads us to expect. ss and ff move the ratio by 3% at most, while the two skewed corners move it by +55% and -35%, so the case holds for the plan. In these model files the section named sf gives the stronger nfet and fs the stronger pfet, which is the reverse of the comment at the head of sky130.lib.spice. The study must therefore take both skewed corners and not trust the name to say which one is worst for a given node.
+The same run measures each current a second way, from the time the device takes to move a 100 fF node by 0.2 V, and at every corner that figure lies 1% to 3% below the DC one, as the smaller drain voltage leads us to expect. ss and ff move the ratio by 3.1% at most, while the two skewed corners move it by +55% and -35%, so the case holds for the plan. In these model files the section named sf gives the stronger nfet and fs the stronger pfet, which is the reverse of the comment at the head of sky130.lib.spice. The study must therefore take both skewed corners and not trust the name to say which one is worst for a given node.
 
 .. list-table::
    :header-rows: 1
