@@ -1,4 +1,4 @@
-# Measure the well, implant and area band edges of kit cells for rules/edges.tcl.
+# Measure the well, implant and area band edges of kit cells for rules/sky130.tcl.
 # For each layer we merge the cell's shapes and take their lowest and highest y
 # and how far they reach past the left and right sides of the areaid.standardc
 # box, in um from the cell's origin on the 0.005 um grid.

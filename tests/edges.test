@@ -8,7 +8,7 @@ set kit_gds [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set flop sky130_fd_sc_hd__dfbbp_1
 set temp [makeDirectory edges]
-source [file join $root rules edges.tcl]
+source [file join $root rules sky130.tcl]
 
 # GDS from a text description
 set gds_from_text {
@@ -65,7 +65,7 @@ proc with_edges {table script} {
     return -code $code $result
 }
 
-test edges-1.1 {kit measurement equals rules/edges.tcl} -body {
+test edges-1.1 {kit measurement equals the edges in rules/sky130.tcl} -body {
     lassign [kit_edges $kit_gds $tap $flop] code output
     list $code [rows $output]
 } -result [list 0 [rows $::ibrel::rules::edge]]
