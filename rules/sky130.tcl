@@ -90,6 +90,11 @@ namespace eval ::ibrel::rules {
         psdm sky130_fd_sc_hd__dfbbp_1
     }
 
+    # ybottom ytop xleft xright, whatever order the table gives them in
+    proc edges {entry} {
+        lmap key {ybottom ytop xleft xright} {dict get $entry $key}
+    }
+
     proc band {layer} {
         variable edge
         set first ""
@@ -112,7 +117,7 @@ namespace eval ::ibrel::rules {
         if {$first eq ""} {
             error "the edge table is empty"
         }
-        return [dict values $reference]
+        return [edges $reference]
     }
 
     proc template_band {layer} {
@@ -121,6 +126,6 @@ namespace eval ::ibrel::rules {
         if {![dict exists $template_cell $layer]} {
             return [band $layer]
         }
-        return [dict values [dict get $edge [dict get $template_cell $layer] $layer]]
+        return [edges [dict get $edge [dict get $template_cell $layer] $layer]]
     }
 }

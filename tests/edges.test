@@ -106,4 +106,9 @@ test edges-3.3 {equal bands pass, template takes implants from dfbbp_1} -body {
         [catch {::ibrel::rules::band nsdm}]
 } -result {{1.25 2.72 0 0} {-0.19 1.015 0 0} {1.355 2.91 0 0} 1}
 
+test edges-3.4 {band keeps its order when the table gives the keys in another} -body {
+    set shuffled {hvtp {xright 0 ytop 2.72 xleft 0 ybottom 1.25}}
+    with_edges [list $tap $shuffled $flop $shuffled] {::ibrel::rules::band hvtp}
+} -result {1.25 2.72 0 0}
+
 cleanupTests
