@@ -3,6 +3,7 @@ CELLS := ibrel_edfrtp_1
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 export PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 JOBS ?= $(shell nproc)
 
@@ -14,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists layout lef extract views check bench signoff test clean np-ratio
+.PHONY: all netlists layout lef extract views check bench block block-picture signoff test clean np-ratio
 .DELETE_ON_ERROR:
 
 all: netlists layout lef
@@ -60,7 +61,33 @@ bench: $(NETLISTS)
 	  tclsh benches/function.tcl benches/$${cell}_function.sp build/netlist/$$cell.spice || exit 1; \
 	done
 
-signoff: all
+# routed block, placed and routed by ORFS from scratch whenever a source or a cell changes
+BLOCK := build/block
+BLOCK_FINAL := $(BLOCK)/results/sky130hd/ibrel_block/base
+BLOCK_SOURCES := block/config.mk block/constraint.sdc $(wildcard block/rtl/*.v)
+
+block: $(BLOCK_FINAL)/6_final.gds
+
+$(BLOCK)/ibrel_stub.lib: block/stub_lib.tcl $(LEFS)
+	@mkdir -p $(@D)
+	@tclsh block/stub_lib.tcl $@ $(LEFS)
+
+# ORFS gets a make of its own, not our jobserver.
+$(BLOCK_FINAL)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK)/ibrel_stub.lib $(LEFS) $(GDS)
+	@rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/reports $(BLOCK)/objects
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
+	  IBREL_ROOT=$(CURDIR) IBREL_CELLS="$(CELLS)" NUM_CORES=$(JOBS) \
+	  > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }
+	@test -s $(BLOCK_FINAL)/6_final.odb && test -s $@ || { echo "$@: the flow wrote no final odb or GDS"; exit 1; }
+	@tclsh block/figures.tcl $(BLOCK)/logs/sky130hd/ibrel_block/base/6_report.json $(BLOCK_FINAL)/6_final.v
+
+# the picture in block/README.rst
+block-picture: $(BLOCK_FINAL)/6_final.gds
+	klayout -zz -r block/picture.py -rd gds=$< \
+	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=block/ibrel_block.png
+
+signoff: all block
 	signoff run signoff/ibrel.toml
 
 # Each stage prints its time, which .ci/run collects.
@@ -70,6 +97,7 @@ test:
 	@$(call timed,check,$(MAKE) --no-print-directory check)
 	@$(call timed,build,$(MAKE) --no-print-directory -j$(JOBS) all)
 	@$(call timed,bench,$(MAKE) --no-print-directory bench)
+	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:

@@ -1,0 +1,149 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set stub_lib [file join $root block stub_lib.tcl]
+set figures [file join $root block figures.tcl]
+set lef [file join $cases block_cell.lef]
+set metrics [file join $cases block_metrics.json]
+set netlist [file join $cases block_final.v]
+set temp [makeDirectory block]
+set out [file join $temp stub.lib]
+
+proc slurp {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# exit code and output of a Tcl script
+proc judge {args} {
+    set code 0
+    if {[catch {exec [info nameofexecutable] {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    list $code [regsub {\s*child process exited abnormally$} $output ""]
+}
+
+# a copy of a case with one pattern replaced
+proc edited {path from to} {
+    set text [slurp $path]
+    if {[regsub -line -- $from $text $to text] != 1} {
+        error "no match for $from in $path"
+    }
+    makeFile $text [file tail $path] $::temp
+}
+
+proc stub {args} {
+    file delete $::out
+    judge $::stub_lib $::out {*}$args
+}
+
+# the written Liberty on one line, without braces
+proc group {} {
+    regsub -all {\s+} [string map [list \{ "" \} ""] [slurp $::out]] " "
+}
+
+test stub-1.1 {area is the LEF's width times height} -body {
+    stub $lef
+    regexp -inline {area : [0-9.]+ ;} [group]
+} -result {{area : 37.5360 ;}}
+
+test stub-1.2 {register function and clock pin} -body {
+    stub $lef
+    set text [group]
+    list [string match {*next_state : "(D&DE) | (IQ&!DE)" ;*clear : "!RESET_B" ;*} $text] \
+        [string match {*pin ("CLK") direction : "input" ; clock : "true" ;*} $text] \
+        [string match {*pin ("Q") direction : "output" ; function : "IQ" ;*} $text]
+} -result {1 1 1}
+
+test stub-1.3 {supplies take the kit's pg types} -body {
+    stub $lef
+    regexp -all -inline {pg_pin \("\w+"\) pg_type : "\w+"} [group]
+} -result {{pg_pin ("VGND") pg_type : "primary_ground"} {pg_pin ("VNB") pg_type : "pwell"} {pg_pin ("VPB") pg_type : "nwell"} {pg_pin ("VPWR") pg_type : "primary_power"}}
+
+test stub-1.4 {the view has no timing group} -body {
+    stub $lef
+    regexp -all {\m(timing|internal_power|leakage_power) \(|\mcapacitance :} [group]
+} -result 0
+
+test stub-1.5 {OpenSTA reads the view} -body {
+    stub $lef
+    set script [makeFile "read_liberty $out\nreport_lib_cell ibrel_stub/ibrel_edfrtp_1\n" sta.tcl $temp]
+    set text [exec sta -no_splash -exit $script 2>@1]
+    regexp -all -line {^\s*(CLK|D|DE|RESET_B) input$} $text
+} -result 4
+
+test stub-2.1 {missing LEF fails} -body {
+    stub [file join $temp none.lef]
+} -match glob -result {1 {*none.lef is missing}}
+
+test stub-2.2 {garbled SIZE fails} -body {
+    stub [edited $lef {^  SIZE 13.800 BY 2.720 ;$} {  SIZE 13.800 BY 2,720 ;}]
+} -match glob -result {1 {*garbled line 'SIZE 13.800 BY 2,720 ;'}}
+
+test stub-2.3 {cell outside the function table fails} -body {
+    stub [edited $lef {^MACRO ibrel_edfrtp_1$} {MACRO ibrel_nokit_1}]
+} -match glob -result {1 {*ibrel_nokit_1 has no entry in the function table}}
+
+test stub-2.4 {output without a function fails} -body {
+    stub [edited $lef {^  PIN Q$} {  PIN QQ}]
+} -match glob -result {1 {*output QQ has no function in the table}}
+
+test stub-2.5 {pin without DIRECTION fails} -body {
+    stub [edited $lef {^    DIRECTION INPUT ;\n    USE CLOCK ;$} {    USE CLOCK ;}]
+} -match glob -result {1 {*pin CLK of ibrel_edfrtp_1 has no DIRECTION}}
+
+test stub-2.6 {supply that is not the kit's fails} -body {
+    stub [edited $lef {^  PIN VPB$} {  PIN VDDB}]
+} -match glob -result {1 {*supply pin VDDB with USE POWER is not one of the kit's}}
+
+test stub-2.7 {LEF without MACRO fails} -body {
+    stub [edited $lef {^MACRO ibrel_edfrtp_1$} {}]
+} -match glob -result {1 {*has no MACRO}}
+
+test stub-2.8 {no file is written on a failure} -body {
+    stub [edited $lef {^  PIN Q$} {  PIN QQ}]
+    file exists $out
+} -result 0
+
+test figures-1.1 {figures of a run} -body {
+    judge $figures $metrics $netlist
+} -result {0 {block  131 cells with 39 taps, and 222 fill cells; 1 ibrel_edfbbp_1, 2 ibrel_edfrtp_1; core 2780.2 um2, utilisation 53.9%}}
+
+test figures-1.2 {utilisation of 1 passes} -body {
+    lindex [judge $figures [edited $metrics {"finish__design__instance__utilization": 0.538704,} {"finish__design__instance__utilization": 1.0,}] $netlist] 0
+} -result 0
+
+test figures-1.3 {utilisation just over 1 fails} -body {
+    judge $figures [edited $metrics {"finish__design__instance__utilization": 0.538704,} {"finish__design__instance__utilization": 1.001,}] $netlist
+} -match glob -result {1 {*utilisation 1.001 is over 1}}
+
+test figures-2.1 {missing metric fails} -body {
+    judge $figures [edited $metrics {^.*"finish__design__core__area".*$} {}] $netlist
+} -match glob -result {1 {*has no finish__design__core__area}}
+
+test figures-2.2 {garbled metric fails} -body {
+    judge $figures [edited $metrics {2780.17,} {"2780.17 um2",}] $netlist
+} -match glob -result {1 {*finish__design__core__area is '2780.17 um2'}}
+
+test figures-2.3 {a count that is not whole fails} -body {
+    judge $figures [edited $metrics {"finish__design__instance__count": 131,} {"finish__design__instance__count": 131.5,}] $netlist
+} -match glob -result {1 {*cells count 131.5 is not whole}}
+
+test figures-2.4 {file that is not JSON fails} -body {
+    judge $figures $netlist $netlist
+} -match glob -result {1 {*is not JSON*}}
+
+test figures-2.5 {netlist without an Ibrel cell fails} -body {
+    judge $figures $metrics [makeFile "module ibrel_block;\nendmodule\n" empty.v $temp]
+} -match glob -result {1 {*has no Ibrel instance}}
+
+test figures-2.6 {missing netlist fails} -body {
+    judge $figures $metrics [file join $temp none.v]
+} -match glob -result {1 {*none.v is missing}}
+
+cleanupTests
