@@ -6,5 +6,6 @@ set -e
 final=build/block/results/sky130hd/ibrel_block/base
 openroad -no_splash -exit tests/faults/tap_reach.tcl > build/block/tap_reach.log 2>&1 \
     || { tail -20 build/block/tap_reach.log; exit 1; }
+grep '^replaced' build/block/tap_reach.log
 "${PYTHON_EXE:-/opt/eda/bin/python3}" tests/faults/tap_reach_gds.py \
     $final/6_final.gds build/block/tap_reach.txt

@@ -25,7 +25,9 @@ The other cells of the plan follow in later releases.
     make
     make test
 
-`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, simulates each cell's schematic on its function bench (`make bench`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, simulates each cell's schematic on its function bench (`make bench`), places and routes the block (`make block`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+
+The block is a small design in which the cells are placed and routed among kit cells by OpenROAD, so that sign-off's routed check can judge them in a real layout. The block and its document, Routed block, are in block/.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet. SIGNOFF FAIL and SIGNOFF ERROR fail the run.
 
@@ -40,9 +42,11 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | netgen | LVS, run by sign-off |
 | ngspice | simulation, for characterisation and in sign-off |
 | klayout and its Python module | DRC in sign-off, with the Python in $PYTHON_EXE |
+| OpenROAD flow scripts, with openroad, yosys and OpenSTA | placing and routing the block, on the sky130hd platform |
+| GNU time | the flow scripts time each step with it |
 | signoff | the sign-off command |
 
-The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_EXE defaults to /opt/eda/bin/python3.
+The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_EXE defaults to /opt/eda/bin/python3, and the flow scripts are found at $FLOW_HOME, which defaults to /opt/orfs/flow.
 
 ## Repository
 
