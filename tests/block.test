@@ -11,22 +11,7 @@ set netlist [file join $cases block_final.v]
 set temp [makeDirectory block]
 set out [file join $temp stub.lib]
 
-proc slurp {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-# exit code and output of a Tcl script
-proc judge {args} {
-    set code 0
-    if {[catch {exec [info nameofexecutable] {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    list $code [regsub {\s*child process exited abnormally$} $output ""]
-}
+source [file join $root tests helpers.tcl]
 
 # a copy of a case with one pattern replaced
 proc edited {path from to} {
@@ -39,7 +24,7 @@ proc edited {path from to} {
 
 proc stub {args} {
     file delete $::out
-    judge $::stub_lib $::out {*}$args
+    run_tcl $::stub_lib $::out {*}$args
 }
 
 # the written Liberty on one line, without braces
@@ -111,39 +96,39 @@ test stub-2.8 {no file is written on a failure} -body {
 } -result 0
 
 test figures-1.1 {figures of a run} -body {
-    judge $figures $metrics $netlist
+    run_tcl $figures $metrics $netlist
 } -result {0 {block  131 cells with 39 taps, and 222 fill cells; 1 ibrel_edfbbp_1, 2 ibrel_edfrtp_1; core 2780.2 um2, utilisation 53.9%}}
 
 test figures-1.2 {utilisation of 1 passes} -body {
-    lindex [judge $figures [edited $metrics {"finish__design__instance__utilization": 0.538704,} {"finish__design__instance__utilization": 1.0,}] $netlist] 0
+    lindex [run_tcl $figures [edited $metrics {"finish__design__instance__utilization": 0.538704,} {"finish__design__instance__utilization": 1.0,}] $netlist] 0
 } -result 0
 
 test figures-1.3 {utilisation just over 1 fails} -body {
-    judge $figures [edited $metrics {"finish__design__instance__utilization": 0.538704,} {"finish__design__instance__utilization": 1.001,}] $netlist
+    run_tcl $figures [edited $metrics {"finish__design__instance__utilization": 0.538704,} {"finish__design__instance__utilization": 1.001,}] $netlist
 } -match glob -result {1 {*utilisation 1.001 is over 1}}
 
 test figures-2.1 {missing metric fails} -body {
-    judge $figures [edited $metrics {^.*"finish__design__core__area".*$} {}] $netlist
+    run_tcl $figures [edited $metrics {^.*"finish__design__core__area".*$} {}] $netlist
 } -match glob -result {1 {*has no finish__design__core__area}}
 
 test figures-2.2 {garbled metric fails} -body {
-    judge $figures [edited $metrics {2780.17,} {"2780.17 um2",}] $netlist
+    run_tcl $figures [edited $metrics {2780.17,} {"2780.17 um2",}] $netlist
 } -match glob -result {1 {*finish__design__core__area is '2780.17 um2'}}
 
 test figures-2.3 {a count that is not whole fails} -body {
-    judge $figures [edited $metrics {"finish__design__instance__count": 131,} {"finish__design__instance__count": 131.5,}] $netlist
+    run_tcl $figures [edited $metrics {"finish__design__instance__count": 131,} {"finish__design__instance__count": 131.5,}] $netlist
 } -match glob -result {1 {*cells count 131.5 is not whole}}
 
 test figures-2.4 {file that is not JSON fails} -body {
-    judge $figures $netlist $netlist
+    run_tcl $figures $netlist $netlist
 } -match glob -result {1 {*is not JSON*}}
 
 test figures-2.5 {netlist without an Ibrel cell fails} -body {
-    judge $figures $metrics [makeFile "module ibrel_block;\nendmodule\n" empty.v $temp]
+    run_tcl $figures $metrics [makeFile "module ibrel_block;\nendmodule\n" empty.v $temp]
 } -match glob -result {1 {*has no Ibrel instance}}
 
 test figures-2.6 {missing netlist fails} -body {
-    judge $figures $metrics [file join $temp none.v]
+    run_tcl $figures $metrics [file join $temp none.v]
 } -match glob -result {1 {*none.v is missing}}
 
 cleanupTests

@@ -10,21 +10,11 @@ set passing [file join $cases function_pass.txt]
 # Given saved output the checker only needs the netlist to exist.
 set stand_in $deck
 
-proc slurp {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
+source [file join $root tests helpers.tcl]
 
 # exit code and output of the checker
 proc judge {args} {
-    set code 0
-    if {[catch {exec [info nameofexecutable] $::checker {*}$args 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    list $code [regsub {\s*child process exited abnormally$} $output ""]
+    run_tcl $::checker {*}$args
 }
 
 proc last {result} {
