@@ -17,7 +17,7 @@ places = set()
 for line in open(listing):
     if line.startswith("#") or not line.strip():
         continue
-    name, x, y, orient = line.split()
+    _, x, y, _ = line.split()
     places.add((int(x), int(y)))
 
 # DEF places a mirrored cell by its box, GDS by its origin.
