@@ -1,4 +1,4 @@
-CELLS := ibrel_edfrtp_1
+CELLS := ibrel_edfrtp_1 ibrel_edfbbp_1
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A

@@ -1,0 +1,190 @@
+# ibrel_edfbbp_1: rising-edge flop with data enable and asynchronous set and
+# reset, reset dominant. Left to right: DE and D inverters with the enable
+# mux, the clock buffers, the master latch, the slave latch and the three
+# output inverters. Split gates carry the n half's contact at the low level
+# and the p half's at the high.
+
+namespace eval ::ibrel::draw {
+    set cols {
+        a1  c den  den
+        a2  g DE   DE   0.42 0.42 0.34
+        a3  c VGND VPWR 0.34
+        a4  g D    D    0.42 0.42
+        a5  c dn   dn   0.34
+        b1  g DE   den  0.36 0.42 0.34
+        b2  c m0   m0   0.34
+        b3  g den  DE   0.36 0.42 0.34
+        b4  c sb   sb   0.37
+        d1  c ckb  ckb
+        d2  g CLK  CLK  0.42 0.64 0.34
+        d3  c VGND VPWR
+        d4  g ckb  ckb  0.42 0.64
+        d5  c ckp  ckp  0.34
+        c1  c m0   m0
+        c2  g ckb  ckp  0.36 0.42 0.34
+        c3  c ma   ma   0.34
+        c4  g ckp  ckb  0.42 0.42 0.34
+        c5  c -    mf   0.42
+        c6  g RESET_B RESET_B 0.42 0.42 0.48
+        c7  c -    VPWR 0.24
+        c8  g mb   mb   0.42 0.42 0.24
+        c9  c VGND mf
+        c10 c =    VPWR
+        c11 g ma   ma   0.42 0.42 0.34
+        c12 c -    mb   0.34
+        c13 g SET_B SET_B 0.42 0.42 0.34
+        c14 c mb   VPWR 0.34
+        c15 c =    mb   0.68
+        e2  g ckp  ckb  0.36 0.42 0.34
+        e3  c sa   sa   0.34
+        e4  g ckb  ckp  0.42 0.42 0.34
+        e5  c -    -    0.43
+        e6  g sb   sb   0.42 0.42 0.34
+        e7  c -    VPWR 0.34
+        e8  g SET_B SET_B 0.42 0.42
+        e9  c VGND sa   0.34
+        e10 c =    VPWR
+        e11 g RESET_B RESET_B 0.42 0.42
+        e12 c -    sb
+        e13 g sa   sa   0.42 0.42 0.34
+        e14 c sb   VPWR 0.34
+        o1  c VGND =
+        o2  g sb   sb   0.65 1.0
+        o3  c Q    Q
+        o4  c sq   sq
+        o5  g sb   sb   0.42 0.42 0.34
+        o6  c VGND VPWR
+        o7  g sq   sq   0.65 1.0 0.43
+        o8  c Q_N  Q_N
+    }
+
+    set right [place $cols]
+    set sites [expr {int(ceil($right / $site - 1e-6))}]
+    frame ibrel_edfbbp_1 $sites
+    draw
+
+    # DE and D inverters, enable mux; den crosses to the other halves on a poly Z
+    spine a1
+    mcon $x(a1) [y 0]
+    gate_pad a2 "" $lo
+    li $x(a2) $lo $x(a2) [y 4]
+    mcon $x(a2) [y 1]
+    mcon $x(a2) [y 4]
+    gate_pad a4 "" $hi
+    li $x(a4) 1.12 $x(a4) 1.78
+    spine a5
+    gate_pad b1 n 0.87
+    mcon $x(b1) 0.87
+    m1 $x(a2) [y 1] $x(b1) [y 1] $x(b1) 0.87
+    poly $x(b3) 0.595 $x(b3) 1.305 $x(b1) 1.305 $x(b1) 2.065
+    pcon $x(b3) 0.87
+    li $x(b3) 0.87 $x(b3) [y 0]
+    mcon $x(b3) [y 0]
+    m1 $x(a1) [y 0] $x(b3) [y 0]
+    gate_pad b3 p 1.745
+    li $x(b3) 1.745 $x(b3) [y 4]
+    mcon $x(b3) [y 4] v
+    m1 $x(a2) [y 4] $x(b3) [y 4]
+    spine b2
+    mcon $x(b2) [y 3]
+    spine b4
+    mcon $x(b4) [y 4] v
+
+    # clock buffers
+    spine d1
+    mcon $x(d1) [y 1]
+    gate_pad d2 "" $hi v
+    li $x(d2) 1.1 $x(d2) 1.7
+    gate_pad d4 "" $lo v
+    mcon $x(d4) [y 1]
+    spine d5
+    mcon $x(d5) [y 2]
+
+    # master input gate and clocked feedback NAND
+    spine c1
+    mcon $x(c1) [y 3]
+    m1 $x(b2) [y 3] $x(c1) [y 3]
+    split_gate c2
+    spine c3
+    mcon $x(c3) [y 3]
+    crossed_gate c4 0.42 1.88 v
+    li $x(c5) 2.2 $x(c5) 1.825 $x(c9) 1.825 $x(c9) 2.2
+    gate_pad c6 "" $lo v
+    li $x(c6) $lo $x(c6) [y 0]
+    mcon $x(c6) [y 0]
+    gate_pad c8 "" $lo v
+
+    # master forward NAND of ma and SET_B; mb joins the feedback on li at the low level
+    gate_pad c11 "" $hi v
+    li $x(c11) $hi $x(c11) [y 3]
+    mcon $x(c11) [y 3]
+    m1 $x(c3) [y 3] $x(c11) [y 3]
+    li $x(c12) 2.2 $x(c12) $lo
+    li $x(c8) $lo $x(c14) $lo
+    gate_pad c13 "" $hi v
+    li $x(c13) $hi $x(c13) [y 3]
+    mcon $x(c13) [y 3]
+    li $x(c14) 0.5 $x(c14) 1.85 $x(c15) 1.85 $x(c15) 2.2
+
+    # slave input gate; its p half reaches the ckb track left of c15
+    crossed_gate e2 [expr {$x(c15) - 0.34 - $x(e2)}] 1.88
+    spine e3
+
+    # slave clocked feedback NAND of sb and SET_B, with SET_B pulling sa up
+    split_gate e4
+    li $x(e3) 1.85 $x(e5) 1.85 $x(e5) $lo
+    mcon $x(e5) $lo
+    gate_pad e6 "" $hi v
+    li $x(e6) $hi $x(e6) [y 4]
+    mcon $x(e6) [y 4] v
+    gate_pad e8 "" $hi v
+    li $x(e8) $hi $x(e8) [y 3]
+    mcon $x(e8) [y 3]
+    m1 $x(c13) [y 3] $x(e8) [y 3]
+    li $x(e9) 2.2 $x(e9) $lo
+    mcon $x(e9) $lo
+
+    # slave forward NAND of sa and RESET_B
+    gate_pad e11 "" $lo v
+    li $x(e11) $lo $x(e11) [y 0]
+    mcon $x(e11) [y 0] v
+    m1 $x(c6) [y 0] $x(e11) [y 0]
+    gate_pad e13 "" $lo v
+    mcon $x(e13) $lo
+    m1 $x(e5) $lo $x(e13) $lo
+    li $x(e14) 0.5 $x(e14) 1.85 $x(e12) 1.85 $x(e12) 2.2
+    mcon $x(e12) [y 4] v
+    m1 $x(b4) [y 4] $x(e12) [y 4]
+
+    # output inverters, the wide ones contacted between their diffusions
+    set xq [expr {$x(o2) - 0.125}]
+    set xn [expr {$x(o7) - 0.125}]
+    set xv [expr {$x(e14) + 0.2}]
+    pcon $xq 1.165
+    mcon $xq 1.165
+    gate_pad o5 "" 1.165 v
+    mcon $x(o5) 1.165
+    m1 $x(e12) [y 4] $xv [y 4] $xv 1.165 $x(o5) 1.165
+    spine o3
+    spine o4
+    pcon $xn 1.165
+    li $x(o4) 1.6 $xn 1.6 $xn 1.165
+    spine o8
+
+    # clock tracks
+    m1 $x(d1) [y 1] $x(e4) [y 1]
+    m1 $x(d5) [y 2] $x(e4) [y 2]
+}
+
+# ports in the kit's order
+namespace eval ::ibrel::draw {
+    set h 0.085
+    pin CLK locali [expr {$x(d2) - $h}] 1.1 [expr {$x(d2) + $h}] 1.7 1 input clock
+    pin D locali [expr {$x(a4) - $h}] 1.12 [expr {$x(a4) + $h}] 1.78 2 input signal
+    pin DE locali [expr {$x(a2) - $h}] 1.1 [expr {$x(a2) + $h}] 1.8 3 input signal
+    pin RESET_B locali [expr {$x(c6) - $h}] 0.6 [expr {$x(c6) + $h}] 0.85 4 input signal
+    pin SET_B locali [expr {$x(c13) - $h}] 1.35 [expr {$x(c13) + $h}] 1.75 5 input signal
+    supply_ports 6
+    pin Q locali [expr {$x(o3) - $h}] 0.5 [expr {$x(o3) + $h}] 2.2 10 output signal
+    pin Q_N locali [expr {$x(o8) - $h}] 0.5 [expr {$x(o8) + $h}] 2.2 11 output signal
+}
