@@ -16,6 +16,8 @@ proc fail {text} {
 }
 
 # register function of each cell
+# ibrel_edfbbp_1 is reset dominant, unlike the kit's dfbbp, so with SET_B and
+# RESET_B both low Q is 0 and Q_N is 1.
 set functions {
     ibrel_edfrtp_1 {
         ff {
@@ -24,6 +26,17 @@ set functions {
             clear "!RESET_B"
         }
         outputs {Q IQ}
+    }
+    ibrel_edfbbp_1 {
+        ff {
+            clocked_on "CLK"
+            next_state "(D&DE) | (IQ&!DE)"
+            clear "!RESET_B"
+            preset "!SET_B"
+            clear_preset_var1 "L"
+            clear_preset_var2 "H"
+        }
+        outputs {Q IQ Q_N IQ_N}
     }
 }
 
@@ -155,6 +168,21 @@ proc cell_group {cell size pins} {
     foreach pin [dict keys $outputs] {
         if {![dict exists $named $pin]} {
             fail "$cell: output $pin of the table is not an output in the LEF"
+        }
+    }
+
+    # inputs the register function names
+    foreach key {clocked_on next_state clear preset} {
+        if {![dict exists $function ff $key]} {
+            continue
+        }
+        foreach name [regexp -all -inline {[A-Za-z_]\w*} [dict get $function ff $key]] {
+            if {$name in {IQ IQ_N}} {
+                continue
+            }
+            if {![dict exists $pins $name] || [dict get $pins $name DIRECTION] ne "INPUT"} {
+                fail "$cell: $key names $name, which is not an input in the LEF"
+            }
         }
     }
     lappend lines "  \}"

@@ -1,4 +1,5 @@
-// Loadable counter and match capture on ibrel_edfrtp_1, with kit logic between.
+// Loadable counter and match capture on ibrel_edfrtp_1 and a flag register on
+// ibrel_edfbbp_1, with kit logic between.
 
 `default_nettype none
 
@@ -9,9 +10,14 @@ module ibrel_block (
     input  wire       en,
     input  wire [7:0] din,
     input  wire [7:0] cmp,
+    input  wire       set_en,
+    input  wire [2:0] set_sel,
+    input  wire       clear,
     output wire [7:0] count,
     output wire [7:0] held,
-    output reg        hit
+    output reg        hit,
+    output wire [7:0] flags,
+    output wire       empty
 );
 
     wire [7:0] next = load ? din : count + 8'd1;
@@ -36,6 +42,23 @@ module ibrel_block (
             );
         end
     endgenerate
+
+    // flags gather the count bits at each match
+    // The set and clear strobes reach SET_B and RESET_B through gates alone, so
+    // set_sel and din must be steady while set_en or clear is high.
+    wire [7:0] flags_n;
+    wire [7:0] set_b = ~({7'd0, set_en} << set_sel);
+    wire [7:0] reset_b = {8{rst_n}} & ~({8{clear}} & din);
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : flag
+            ibrel_edfbbp_1 bit_ (
+                .CLK(clk), .D(count[i] | flags[i]), .DE(match),
+                .SET_B(set_b[i]), .RESET_B(reset_b[i]), .Q(flags[i]), .Q_N(flags_n[i])
+            );
+        end
+    endgenerate
+
+    assign empty = &flags_n;
 
     // match flag on a kit flop
     always @(posedge clk or negedge rst_n)
