@@ -34,7 +34,7 @@ Findings of the first review
      - A ``vectors`` sequence on ibrel_edfbbp_1 would turn off sign-off's re-simulation of its constraints and pulse widths, so a swapped recovery edge would pass.
      - wrong result
      - No cell sets ``vectors``. The release order of SET_B and RESET_B is shown by a bench on the extracted netlist with spec rows, and a release at the same instant is not modelled.
-     - No cell sets ``vectors`` in the sign-off configuration, so arcs in ``signoff run`` re-simulates the constraints of ibrel_edfrtp_1 once it has Liberty. The bench and the characteriser fault come with ibrel_edfbbp_1 and the characteriser (steps 3 and 6), as ``ibrel_edfbbp_1:benches`` and ``fault:setup-recovery-swap``.
+     - No cell sets ``vectors`` in the sign-off configuration, so arcs in ``signoff run`` re-simulates the constraints of each cell once it has Liberty. The release order is shown by the benches ibrel_edfbbp_1_release_reset and ibrel_edfbbp_1_release_set, whose 16 spec rows the spec check of ``signoff run`` holds on the extracted netlist at tt_025C_1v80 and ss_100C_1v60. The document of ibrel_edfbbp_1 says that a release at the same instant is not modelled. The characteriser fault comes with the characteriser (step 6), as ``fault:setup-recovery-swap``.
    * - R5
      - Clock-pin energy taken as the charge into CLK over a whole cycle comes out near zero, because the charge flows back on the falling edge.
      - wrong result

@@ -2,7 +2,7 @@
 
 Ibrel is a small library of low-energy flip-flops for SKY130. Its cells are tapless row cells on the unithd site, so they sit in the same rows as sky130_fd_sc_hd and abut the kit's cells and its tap cell in every flip. The library fills two holes in the kit. The kit has enable flops only without set or reset, and its set and reset flops spend more clock energy than we want at 1.8 V.
 
-## The first cell
+## The cells
 
 ibrel_edfrtp_1 is a rising-edge flop with a data enable and an asynchronous active-low reset. On a rising edge of CLK it stores D while DE is high and keeps its state while DE is low, so `next_state = (D&DE) | (IQ&!DE)`. While RESET_B is low the flop is cleared and Q is 0, whatever CLK does.
 
@@ -17,6 +17,8 @@ ibrel_edfrtp_1 is a rising-edge flop with a data enable and an asynchronous acti
 | VGND | ground | ground rail |
 | VPB | body | nwell, tied by the kit's tap cell |
 | VNB | body | pwell, tied by the kit's tap cell |
+
+ibrel_edfbbp_1 adds an asynchronous active-low set and the inverted output Q_N to the same function. The reset dominates: with SET_B and RESET_B both low, Q is 0 and Q_N is 1. Its pins, its release order and its size are in its document, ibrel_edfbbp_1, under doc/.
 
 The other cells of the plan follow in later releases.
 
