@@ -1,7 +1,7 @@
 # Draw one cell in Magic and write its GDS and LEF under build/.
 set cell $env(CELL)
 source rules/sky130.tcl
-foreach lib {template rows wires} {
+foreach lib {template rows wires enable} {
     source layout/lib/$lib.tcl
 }
 source layout/$cell.tcl
