@@ -69,7 +69,7 @@ Findings of the first review
      - A tap-reach fault planted in the floorplan runs the whole flow again in its copy and can fail the routed check on an unrelated rule.
      - costly
      - The fault deletes tap instances from a copy of the finished block, and the test shows that the markers are LU.2 or LU.3.
-     - The ``tap_reach`` fault in signoff/ibrel.toml. Its build (tests/faults/tap_reach.sh) replaces every tap within 15 um of one ibrel_edfrtp_1 by a fill_1 in a copy of the finished block, in the database and the GDS, with no flow run, and the fault must fail routed on Magic's DRC. The fault run's report lists only LU.2 and LU.3 markers, with lvs and the KLayout deck passing, as the section Tap-reach fault of the Routed block document shows.
+     - The ``tap_reach`` fault in signoff/ibrel.toml. Its build (tests/faults/tap_reach.sh) replaces every tap within 15 um of the Ibrel cell nearest the core centre by a fill_1 in a copy of the finished block, in the database and the GDS, with no flow run, and the fault must fail routed on Magic's DRC. The fault run's report lists only LU.2 and LU.3 markers, with lvs and the KLayout deck passing, as the section Tap-reach fault of the Routed block document shows.
    * - R12
      - The cell table named dfbbp_2 as a kit twin, and the kit has no such cell.
      - minor
