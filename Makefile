@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/netlist/$*.log 2>&1 \
-	  || { tail -20 build/netlist/$*.log; exit 1; }
+	  || { echo "$<: xschem failed"; tail -20 build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; exit 1; }
 	@echo "netlist  $*"

@@ -101,7 +101,7 @@ Every nfet narrower than 0.42 um is a special_nfet_01v8 in the schematic, as in 
 Layout
 ------
 
-The cell is drawn by layout/ibrel_edfbbp_1.tcl on the template of layout/lib/, with the same columns and wiring as ibrel_edfrtp_1 from the DE inverter to the master's feedback. From left to right it holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the three output inverters.
+The cell is drawn by layout/ibrel_edfbbp_1.tcl on the template of layout/lib/, and it shares with ibrel_edfrtp_1 the columns and wiring from the DE inverter to the master's feedback, which layout/lib/enable.tcl holds. From left to right it holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the three output inverters.
 
 Six nets cross from the master to the slave, and the cell has five met1 tracks, so mb crosses on diffusion. The master's NAND ends on an mb contact that its n row shares with the slave's input gate, and a short li1 jog brings mb to the p half. The set then takes the third track from the master's NAND to the slave's feedback, the reset runs on the lowest track as in ibrel_edfrtp_1, and the two clocks and sb keep theirs. The order of the series nfets in the master's NAND is SET_B next to mb and ma next to VGND, so that the ma gate lies left of the SET_B gate and the two nets share the third track end to end. In the slave, sa leaves the input gate on li1 just above the third track and comes down onto the ckb track once the last clocked gate is passed.
 

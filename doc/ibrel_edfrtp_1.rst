@@ -65,7 +65,7 @@ Every nfet narrower than 0.42 um is a special_nfet_01v8 in the schematic, which 
 Layout
 ------
 
-The cell is drawn by layout/ibrel_edfrtp_1.tcl on the template of layout/lib/. The script lists the device columns from left to right, and the template places them from the rule table, paints the diffusion, gates and contacts, and adds the rails, wells and implant bands. The wiring is written out by hand in the same script.
+The cell is drawn by layout/ibrel_edfrtp_1.tcl on the template of layout/lib/. The script lists the device columns from left to right, and the template places them from the rule table, paints the diffusion, gates and contacts, and adds the rails, wells and implant bands. The wiring is written out by hand in the same script, except for the columns and wiring from the DE inverter to the master's feedback and the clock tracks, which the enable cells share in layout/lib/enable.tcl.
 
 From left to right the cell holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the output inverter. Local nodes that join an nfet and a pfet run on li1. Nets that cross stages run on five met1 tracks between the rails. The two clock nets take the tracks at the two contact levels of the split clock gates, so each clock gate half lands on its own track. In each latch one clocked gate has its halves on the other clock, and its pfet half is carried on a poly jog to the clock track below it. The clock buffers sit between the mux and the master because only two tracks cross them there, which leaves met1 room above the CLK pin for the router. RESET_B runs on its own met1 track from the master to the slave, and that track is part of the pin.
 
