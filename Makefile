@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists layout lef extract views check bench block block-picture signoff test clean np-ratio
+.PHONY: all netlists layout lef extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio
 .DELETE_ON_ERROR:
 
 all: netlists layout lef
@@ -45,8 +45,54 @@ build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || { tail -20 build/mag/$*.log; exit 1; }
 	@echo "layout   $*"
 
-extract: all
-	signoff extract signoff/ibrel.toml
+# Our cells and the kit cells on the energy bench, extracted alike. The default
+# --out would empty build/signoff/ibrel.
+KIT_CELLS := sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1 \
+  sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2b_1
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
+
+extract: $(EXTRACTED) $(KIT_NETLISTS)
+
+$(EXTRACTED) $(KIT_NETLISTS) &: $(GDS) $(NETLISTS)
+	@signoff extract signoff/ibrel.toml $(CELLS) $(KIT_CELLS) --out build/extract > /dev/null
+	@echo "extract  $(CELLS) $(KIT_CELLS)"
+
+# kit-only registers, mapped by yosys without our cells
+KITONLY := kitonly_edfrtp kitonly_edfbbp
+KIT_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+kitonly: $(KITONLY:%=build/kitonly/%.json) $(KITONLY:%=build/kitonly/%.spice)
+
+build/kitonly/%.json: benches/kitonly/%.v benches/kitonly/synth.tcl
+	@mkdir -p $(@D)
+	@yosys -q -l build/kitonly/$*.log -p "tcl benches/kitonly/synth.tcl $< $@ $(KIT_LIBERTY)" > /dev/null 2>&1 \
+	  || { echo "$<: yosys failed"; tail -20 build/kitonly/$*.log; exit 1; }
+
+build/kitonly/%.spice: build/kitonly/%.json benches/kitonly.tcl $(KIT_NETLISTS)
+	@tclsh benches/kitonly.tcl $< $@ $(KIT_NETLISTS)
+	@echo "kitonly  $*"
+
+# energy bench, one job per circuit and corner
+ENERGY_CORNERS := tt_025C_1v80 ss_100C_1v60
+ENERGY_CIRCUITS := $(CELLS) sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1 $(KITONLY)
+ENERGY_FIGURES := $(foreach circuit,$(ENERGY_CIRCUITS),$(ENERGY_CORNERS:%=build/energy/$(circuit)/%/figures.txt))
+energy_netlists = $(if $(filter kitonly_%,$(1)),build/kitonly/$(1).spice $(KIT_NETLISTS),build/extracted/$(1).spice)
+
+define energy_job
+build/energy/$(1)/$(2)/figures.txt: $(call energy_netlists,$(1)) benches/energy.tcl benches/energy_deck.sp
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@tclsh benches/energy.tcl measure $(1) $(2) $$(@D) $(call energy_netlists,$(1)) > $$@
+	@echo "energy   $(1) $(2)"
+endef
+$(foreach circuit,$(ENERGY_CIRCUITS),$(foreach corner,$(ENERGY_CORNERS),$(eval $(call energy_job,$(circuit),$(corner)))))
+
+energy: $(ENERGY_FIGURES) $(KITONLY:%=build/kitonly/%.spice)
+	@tclsh benches/energy.tcl report build/energy/energy.rst "make energy" $(ENERGY_FIGURES)
+
+# Copy the report of the last `make energy` into doc/.
+energy-report: build/energy/energy.rst
+	cp $< doc/energy.rst
 
 # Copy the rebuilt views over the committed ones, which sign-off holds equal.
 views: lef
@@ -97,6 +143,7 @@ test:
 	@$(call timed,check,$(MAKE) --no-print-directory check)
 	@$(call timed,build,$(MAKE) --no-print-directory -j$(JOBS) all)
 	@$(call timed,bench,$(MAKE) --no-print-directory bench)
+	@$(call timed,energy,$(MAKE) --no-print-directory -j$(JOBS) energy)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 

@@ -1,0 +1,919 @@
+# Energy and timing bench. It benches one circuit at one corner on the same
+# footing for every cell: a 100 MHz clock ramp, each input from its own
+# source, 5 fF on Q. The report step compares each Ibrel cell with its kit
+# twins, and the signoff step gives sign-off the total clock energy ratios.
+
+namespace eval energy {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable template [file join $root benches energy_deck.sp]
+
+    # timing of the stimulus, in seconds
+    variable period 10e-9
+    variable cycles 20
+    variable window {4 20}
+    variable clock_rise 2e-9
+    variable clock_fall 7e-9
+    variable data_change 4.5e-9
+    variable sample 1e-9
+
+    # the kit Liberty's middle transition index, 20% to 80%
+    variable slew 0.1224745e-9
+    variable load 5e-15
+
+    variable inputs {CLK D DE RESET_B SET_B}
+    variable supplies {VGND VNB VPB VPWR}
+    variable outputs {Q Q_N}
+    variable modes {dlow dhigh dtog delow}
+
+    # setup search
+    variable setup_reference 1.5e-9
+    variable setup_early -0.3e-9
+    variable setup_resolution 1e-12
+    variable pushout 0.1
+
+    # Ibrel cells and the circuits a designer would use instead
+    variable twins {
+        ibrel_edfrtp_1 {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 kitonly_edfrtp}
+        ibrel_edfbbp_1 {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfbbp_1 kitonly_edfbbp}
+    }
+    variable kit_cells {
+        sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1
+        sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2b_1
+    }
+}
+
+proc energy::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc energy::spit {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# corner name to process, temperature and supply
+proc energy::corner {name} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)$} $name - process minus temp volts decimals]} {
+        error "corner $name is not named as the kit's Liberty corners"
+    }
+    set temp [expr {($minus eq "n" ? -1 : 1) * [scan $temp %d]}]
+    dict create name $name process $process temp $temp vdd [expr {double("$volts.$decimals")}]
+}
+
+# model header as sign-off writes it, the model files included directly
+proc energy::header {name} {
+    set corner [corner $name]
+    set process [dict get $corner process]
+    set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+        [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}] libs.tech combined]
+    set lines [list "* $name"]
+    foreach param {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $param"
+    }
+    foreach file [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global \
+            models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include [file join $pdk continuous $file.spice]"
+    }
+    lappend lines ".include [file join $pdk corners $process.spice]"
+    lappend lines ".include [file join $pdk corners $process specialized_cells.spice]"
+    lappend lines ".include [file join $pdk rescap res_typical__cap_typical.spice]"
+    lappend lines ".include [file join $pdk rescap res_typical__cap_typical__lin.spice]"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include (.*)$} $line - file] && ![file isfile $file]} {
+            error "model file $file is missing"
+        }
+    }
+    lappend lines ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    join $lines \n
+}
+
+# ports of a subcircuit in the given netlists, continuation lines joined
+proc energy::ports {cell netlists} {
+    foreach netlist $netlists {
+        set text [regsub -all {\n\+} [slurp $netlist] " "]
+        if {[regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text - ports]} {
+            set ports [string toupper [string trim $ports]]
+            foreach port $ports {
+                if {$port ni [concat $energy::inputs $energy::supplies $energy::outputs]} {
+                    error "$cell has port $port, which the bench cannot drive"
+                }
+            }
+            foreach port {CLK D Q VPWR VGND} {
+                if {$port ni $ports} {
+                    error "$cell has no $port port"
+                }
+            }
+            return $ports
+        }
+    }
+    error "no .subckt $cell in [join $netlists {, }]"
+}
+
+# levels captured at edge k
+proc energy::data_level {mode k} {
+    switch -- $mode {
+        dlow {return 0}
+        dhigh {return 1}
+        dtog - delow {return [expr {$k % 2}]}
+    }
+    error "unknown mode $mode"
+}
+
+proc energy::enable_level {mode k} {
+    expr {$mode eq "delow" && $k >= 2 ? 0 : 1}
+}
+
+# Q after each edge, by the enable flop's function
+proc energy::expected {mode} {
+    variable cycles
+    set q {}
+    set state x
+    for {set k 0} {$k < $cycles} {incr k} {
+        if {[enable_level $mode $k]} {
+            set state [data_level $mode $k]
+        }
+        if {$state eq "x"} {
+            error "mode $mode leaves Q unknown after edge $k"
+        }
+        lappend q $state
+    }
+    return $q
+}
+
+# events {time level ...} at the 50% point of each ramp, with the first level
+proc energy::waveform {pin mode} {
+    variable period
+    variable cycles
+    switch -- $pin {
+        CLK {
+            set events {}
+            for {set k 0} {$k < $cycles} {incr k} {
+                lappend events [expr {$k * $period + $energy::clock_rise}] 1
+                lappend events [expr {$k * $period + $energy::clock_fall}] 0
+            }
+            return [list 0 $events]
+        }
+        D - DE {
+            set level [expr {$pin eq "D" ? "data_level" : "enable_level"}]
+            set first [$level $mode 0]
+            set previous $first
+            set events {}
+            # the level for edge k is set in the cycle before, and once more after the last edge
+            for {set k 1} {$k <= $cycles} {incr k} {
+                set value [$level $mode $k]
+                if {$value != $previous} {
+                    lappend events [expr {($k - 1) * $period + $energy::data_change}] $value
+                    set previous $value
+                }
+            }
+            return [list $first $events]
+        }
+        RESET_B - SET_B {
+            return {1 {}}
+        }
+    }
+    error "no waveform for pin $pin"
+}
+
+proc energy::ramp {slew} {
+    expr {$slew / 0.6}
+}
+
+proc energy::pwl {first events vdd slew} {
+    set half [expr {[ramp $slew] / 2}]
+    set points [list 0 [expr {$first * $vdd}]]
+    set level $first
+    foreach {time value} $events {
+        lappend points [format %.6e [expr {$time - $half}]] [expr {$level * $vdd}]
+        lappend points [format %.6e [expr {$time + $half}]] [expr {$value * $vdd}]
+        set level $value
+    }
+    return "pwl([join $points { }])"
+}
+
+# spans in which the pin's driver is rising or high, clipped to a window
+proc energy::high_spans {first events slew from to} {
+    set half [expr {[ramp $slew] / 2}]
+    set spans {}
+    set start [expr {$first ? 0.0 : ""}]
+    foreach {time value} $events {
+        if {$value && $start eq ""} {
+            set start [expr {$time - $half}]
+        } elseif {!$value && $start ne ""} {
+            lappend spans $start [expr {$time - $half}]
+            set start ""
+        }
+    }
+    if {$start ne ""} {
+        lappend spans $start inf
+    }
+    set clipped {}
+    foreach {start stop} $spans {
+        set start [expr {max($start, $from)}]
+        set stop [expr {min($stop, $to)}]
+        if {$stop > $start} {
+            lappend clipped $start $stop
+        }
+    }
+    return $clipped
+}
+
+proc energy::node {port} {
+    string tolower $port
+}
+
+proc energy::number {value} {
+    format %.6e $value
+}
+
+# Charge meter on a source: 1 V across the 1 pF is 1 pC taken from the circuit.
+# ngspice takes a backward Euler step after each ramp corner, so .meas integ
+# of the current misses a few percent; the meter integrates as the circuit does.
+proc energy::meter {source} {
+    list "f$source 0 meter_$source $source 1" "c$source meter_$source 0 1p" \
+        "r$source meter_$source 0 1e15" ".ic v(meter_$source)=0"
+}
+
+# charge delivered into the circuit between two meter readings
+proc energy::metered {values name} {
+    expr {-([dict get $values ${name}_end] - [dict get $values ${name}_start]) * 1e-12}
+}
+
+# deck for one mode; returns the deck and what the figures need
+proc energy::energy_deck {cell ports netlists header vdd corner mode slew load} {
+    variable period
+    variable cycles
+    lassign $energy::window first_cycle last_cycle
+    set from [expr {$first_cycle * $period}]
+    set to [expr {$last_cycle * $period}]
+    set stop [expr {($cycles + 1) * $period}]
+    set sources {}
+    set measures {}
+    set spans {}
+    foreach port $ports {
+        if {$port ni $energy::inputs} {
+            continue
+        }
+        lassign [waveform $port $mode] first events
+        set name [node $port]
+        lappend sources "v$name $name 0 [pwl $first $events $vdd $slew]"
+        if {$port in {CLK D DE}} {
+            lappend sources {*}[meter v$name]
+            set index 0
+            foreach {start end} [high_spans $first $events $slew $from $to] {
+                lappend measures ".meas tran meter_${name}_${index}_start find v(meter_v$name) at=[number $start]"
+                lappend measures ".meas tran meter_${name}_${index}_end find v(meter_v$name) at=[number $end]"
+                incr index
+            }
+            dict set spans $port $index
+        }
+    }
+    foreach supply {vpwr vpb} {
+        lappend sources {*}[meter v$supply]
+        lappend measures ".meas tran meter_${supply}_start find v(meter_v$supply) at=[number $from]"
+        lappend measures ".meas tran meter_${supply}_end find v(meter_v$supply) at=[number $to]"
+        lappend measures ".meas tran leak_$supply avg i(v$supply) from=[number [expr {$cycles * $period + 3e-9}]] to=[number $stop]"
+    }
+    for {set k 1} {$k <= $cycles} {incr k} {
+        set at [number [expr {$k * $period + $energy::sample}]]
+        lappend measures ".meas tran q_$k find v(q) at=$at"
+        if {"Q_N" in $ports} {
+            lappend measures ".meas tran qn_$k find v(q_n) at=$at"
+        }
+    }
+    # clock to Q on the last rise and fall of Q in the window
+    set expected [expected $mode]
+    set edges {}
+    for {set k [expr {$last_cycle - 1}]} {$k >= $first_cycle} {incr k -1} {
+        set change [expr {[lindex $expected $k] - [lindex $expected $k-1]}]
+        set sense [expr {$change > 0 ? "rise" : $change < 0 ? "fall" : ""}]
+        if {$sense ne "" && ![dict exists $edges $sense]} {
+            set edge [expr {$k * $period + $energy::clock_rise}]
+            dict set edges $sense $edge
+            lappend measures ".meas tran tcq_$sense trig at=[number $edge] targ v(q) val='vdd/2' $sense=1 td=[number $edge]"
+        }
+    }
+    set nodes {}
+    foreach port $ports {
+        lappend nodes [expr {$port in {VGND VNB} ? 0 : [node $port]}]
+    }
+    set deck [string map [list \
+        @CELL@ $cell @MODE@ $mode @CORNER@ $corner @HEADER@ $header \
+        @NETLISTS@ [join [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] \n] \
+        @SLEW@ [number $slew] @LOAD@ [number $load] \
+        @SOURCES@ [join $sources \n] @NODES@ $nodes \
+        @STEP@ 1e-12 @STOP@ [number $stop] @MAXSTEP@ 1e-10 \
+        @MEASURES@ [join $measures \n]] [slurp $energy::template]]
+    set facts [dict create mode $mode vdd $vdd spans $spans edges $edges expected $expected \
+        outputs [lsearch -all -inline -regexp $ports {^Q(_N)?$}] cycles [expr {$last_cycle - $first_cycle}] \
+        seconds [expr {$to - $from}] load $load]
+    list $deck $facts
+}
+
+# run ngspice in a folder of its own, one thread
+proc energy::ngspice {folder name deck} {
+    file mkdir $folder
+    spit [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+    spit [file join $folder $name.sp] $deck
+    set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
+    set code [catch {exec -ignorestderr stdbuf -oL ngspice -b [file normalize [file join $folder $name.sp]] \
+        2>@1} output options]
+    spit [file join $folder $name.out] $output
+    if {$code && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "ngspice did not run on $name: $output"
+    }
+    if {$code} {
+        error "ngspice failed on $name:\n[join [lrange [split [string trim $output] \n] end-5 end] \n]"
+    }
+    return $output
+}
+
+# "name = value" lines of .meas; every name asked for must be there, and only
+# those in optional may fail
+proc energy::measures {output wanted {optional {}}} {
+    set lines [split $output \n]
+    foreach index [lsearch -all -regexp $lines \
+            {(?i)error|fatal|could not|cannot|can't|unable|not found|undefined|aborted|too small|no such|failed|singular}] {
+        set line [string trim [lindex $lines $index]]
+        if {([regexp {^Error: measure\s+(\w+)\s} $line - name]
+                || [regexp {^\.meas\s+tran\s+(\w+)\s.*failed!$} $line - name])
+                && [string tolower $name] in $optional} {
+            continue
+        }
+        error "ngspice reports: [string range $line 0 119]"
+    }
+    set values [dict create]
+    foreach line $lines {
+        if {[regexp {^\s*([a-z]\w*)\s*=\s*(\S+)} $line - name value] && $name in $wanted} {
+            if {![string is double -strict $value]} {
+                error "measure $name is garbled: '$value'"
+            }
+            if {[dict exists $values $name]} {
+                error "measure $name is printed twice"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $values $name] && $name ni $optional} {
+            error "measure $name is missing"
+        }
+    }
+    return $values
+}
+
+# names of the measures a deck asks for
+proc energy::asked {deck} {
+    lmap {- name} [regexp -all -inline -line {^\.meas\s+tran\s+(\w+)} $deck] {string tolower $name}
+}
+
+# Q and Q_N samples against the function; an error names the first miss
+proc energy::check_function {values facts} {
+    set vdd [dict get $facts vdd]
+    set expected [dict get $facts expected]
+    set k 0
+    foreach state $expected {
+        incr k
+        foreach output [dict get $facts outputs] {
+            set name [expr {$output eq "Q" ? "q_$k" : "qn_$k"}]
+            set want [expr {$output eq "Q" ? $state : 1 - $state}]
+            set value [dict get $values $name]
+            if {$want ? $value < 0.9 * $vdd : $value > 0.1 * $vdd} {
+                error "$output does not follow the function in mode [dict get $facts mode]:\
+                    [format %.3f $value] V after edge [expr {$k - 1}] where $want is expected"
+            }
+        }
+    }
+}
+
+# figures of one mode from its measures, in joules and seconds
+proc energy::mode_figures {values facts} {
+    check_function $values $facts
+    set vdd [dict get $facts vdd]
+    set cycles [dict get $facts cycles]
+    set charge [dict create]
+    dict for {port count} [dict get $facts spans] {
+        set sum 0.0
+        for {set index 0} {$index < $count} {incr index} {
+            set sum [expr {$sum + [metered $values meter_[node $port]_$index]}]
+        }
+        dict set charge $port $sum
+    }
+    # Q rises in the window
+    lassign $energy::window first_cycle last_cycle
+    set expected [dict get $facts expected]
+    set rises 0
+    for {set k $first_cycle} {$k < $last_cycle} {incr k} {
+        if {[lindex $expected $k] && ![lindex $expected $k-1]} {
+            incr rises
+        }
+    }
+    set supply [expr {$vdd * ([metered $values meter_vpwr] + [metered $values meter_vpb])}]
+    set leakage [expr {-$vdd * ([dict get $values leak_vpwr] + [dict get $values leak_vpb])}]
+    set loadcv2 [expr {$rises * [dict get $facts load] * $vdd * $vdd}]
+    set internal [expr {($supply - $leakage * [dict get $facts seconds] - $loadcv2) / $cycles}]
+    set inputs 0.0
+    foreach port {D DE} {
+        if {[dict exists $charge $port]} {
+            set inputs [expr {$inputs + $vdd * [dict get $charge $port] / $cycles}]
+        }
+    }
+    set figures [dict create \
+        raw [expr {$supply / $cycles}] \
+        leakage $leakage \
+        clock_pin [expr {$vdd * [dict get $charge CLK] / $cycles}] \
+        inputs $inputs \
+        internal [expr {$internal + ([dict get $facts mode] in {dtog delow} ? $inputs : 0)}]]
+    dict for {sense edge} [dict get $facts edges] {
+        dict set figures tcq_$sense [dict get $values tcq_$sense]
+    }
+    return $figures
+}
+
+proc energy::run_mode {cell ports netlists header vdd corner mode slew load folder} {
+    lassign [energy_deck $cell $ports $netlists $header $vdd $corner $mode $slew $load] deck facts
+    set output [ngspice $folder $mode $deck]
+    mode_figures [measures $output [asked $deck]] $facts
+}
+
+# deck for one setup trial: edge A loads the old level, edge B the new one
+proc energy::setup_deck {cell ports netlists header vdd corner sense setup slew} {
+    set old [expr {$sense eq "rise" ? 0 : 1}]
+    set edge_a 1e-9
+    set edge_b 5e-9
+    set stop 8e-9
+    set sources {}
+    foreach port $ports {
+        if {$port ni $energy::inputs} {
+            continue
+        }
+        set first 1
+        set events {}
+        switch -- $port {
+            CLK {
+                set first 0
+                set events [list $edge_a 1 3e-9 0 $edge_b 1 7e-9 0]
+            }
+            D {
+                set first $old
+                set events [list [expr {$edge_b - $setup}] [expr {1 - $old}]]
+            }
+        }
+        lappend sources "v[node $port] [node $port] 0 [pwl $first $events $vdd $slew]"
+    }
+    set measures [list \
+        ".meas tran q_before find v(q) at=[number $edge_b]" \
+        ".meas tran q_after find v(q) at=[number $stop]" \
+        ".meas tran q_time trig at=[number $edge_b] targ v(q) val='vdd/2' $sense=1 td=[number $edge_b]"]
+    set nodes [lmap port $ports {expr {$port in {VGND VNB} ? 0 : [node $port]}}]
+    string map [list \
+        @CELL@ $cell @MODE@ "setup $sense [number $setup]" @CORNER@ $corner @HEADER@ $header \
+        @NETLISTS@ [join [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] \n] \
+        @SLEW@ [number $slew] @LOAD@ [number $energy::load] \
+        @SOURCES@ [join $sources \n] @NODES@ $nodes \
+        @STEP@ 1e-12 @STOP@ [number $stop] @MAXSTEP@ 1e-11 \
+        @MEASURES@ [join $measures \n]] [slurp $energy::template]
+}
+
+# clock to Q of one trial, or "" where Q did not take the new level
+proc energy::setup_trial {values sense vdd} {
+    set old [expr {$sense eq "rise" ? 0 : 1}]
+    set before [dict get $values q_before]
+    if {$old ? $before < 0.9 * $vdd : $before > 0.1 * $vdd} {
+        error "Q is [format %.3f $before] V before the test edge where $old is expected"
+    }
+    set after [dict get $values q_after]
+    if {$old ? $after > 0.1 * $vdd : $after < 0.9 * $vdd} {
+        return ""
+    }
+    if {![dict exists $values q_time]} {
+        error "Q took the new level but crossed no 50% point after the edge"
+    }
+    dict get $values q_time
+}
+
+# one setup trial in a search; the count names its files
+proc energy::setup_try {search setup} {
+    dict with search {
+        set deck [setup_deck $cell $ports $netlists $header $vdd $corner $sense $setup $slew]
+        set output [ngspice $folder setup_${sense}_[incr ::energy::trials] $deck]
+    }
+    setup_trial [measures $output [asked $deck] q_time] [dict get $search sense] [dict get $search vdd]
+}
+
+# bisect setup time to the resolution on a 10% clock-to-Q push-out
+proc energy::setup_search {cell ports netlists header vdd corner sense slew folder} {
+    set ::energy::trials 0
+    set search [dict create cell $cell ports $ports netlists $netlists header $header vdd $vdd \
+        corner $corner sense $sense slew $slew folder $folder]
+    set reference [setup_try $search $energy::setup_reference]
+    if {$reference eq ""} {
+        error "setup $sense: Q misses the edge with D [format %.0f [expr {$energy::setup_reference * 1e12}]] ps early"
+    }
+    set limit [expr {(1 + $energy::pushout) * $reference}]
+    set late [setup_try $search $energy::setup_early]
+    if {$late ne "" && $late <= $limit} {
+        error "setup $sense: Q takes D arriving [format %.0f [expr {-$energy::setup_early * 1e12}]] ps after the edge"
+    }
+    set low $energy::setup_early
+    set high $energy::setup_reference
+    while {$high - $low > $energy::setup_resolution} {
+        set middle [expr {($low + $high) / 2}]
+        set delay [setup_try $search $middle]
+        if {$delay ne "" && $delay <= $limit} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# every figure of one circuit at one corner, in fJ, fF and ps
+proc energy::measure {cell netlists corner folder args} {
+    set options [dict merge [dict create -header "" -slew $energy::slew -load $energy::load \
+        -modes "" -setup 1] $args]
+    set header [dict get $options -header]
+    if {$header eq ""} {
+        set header [header $corner]
+    }
+    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $header - vdd] || ![string is double -strict $vdd]} {
+        error "the model header has no .param vdd"
+    }
+    set ports [ports $cell $netlists]
+    set modes [dict get $options -modes]
+    if {$modes eq ""} {
+        set modes [expr {"DE" in $ports ? $energy::modes : [lrange $energy::modes 0 2]}]
+    }
+    set slew [dict get $options -slew]
+    set load [dict get $options -load]
+    set result [dict create]
+    foreach mode $modes {
+        set figures [run_mode $cell $ports $netlists $header $vdd $corner $mode $slew $load $folder]
+        dict set result internal_$mode [expr {[dict get $figures internal] * 1e15}]
+        dict set result clock_pin_$mode [expr {[dict get $figures clock_pin] * 1e15}]
+        dict set result raw_$mode [expr {[dict get $figures raw] * 1e15}]
+        dict set result inputs_$mode [expr {[dict get $figures inputs] * 1e15}]
+        dict set result leakage_$mode [expr {[dict get $figures leakage] * 1e9}]
+        foreach sense {rise fall} {
+            if {[dict exists $figures tcq_$sense]} {
+                dict set result tcq_$sense [expr {[dict get $figures tcq_$sense] * 1e12}]
+            }
+        }
+    }
+    if {"dlow" in $modes} {
+        dict set result clock_pin [dict get $result clock_pin_dlow]
+        dict set result clk_cap [expr {[dict get $result clock_pin_dlow] / ($vdd * $vdd)}]
+    }
+    if {"dlow" in $modes && "dhigh" in $modes} {
+        dict set result total_clock [expr {max( \
+            [dict get $result clock_pin_dlow] + [dict get $result internal_dlow], \
+            [dict get $result clock_pin_dhigh] + [dict get $result internal_dhigh])}]
+    }
+    if {[dict get $options -setup]} {
+        foreach sense {rise fall} {
+            set setup [setup_search $cell $ports $netlists $header $vdd $corner $sense $slew $folder]
+            dict set result setup_$sense [expr {$setup * 1e12}]
+        }
+    }
+    return $result
+}
+
+proc energy::figure_lines {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [format "%s = %.4f" $name $value]
+    }
+    join $lines \n
+}
+
+# "name = value" lines back into a dict
+proc energy::read_figures {path} {
+    set figures [dict create]
+    foreach line [split [string trim [slurp $path]] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line - name value] || ![string is double -strict $value]} {
+            error "$path: unparsed line '$line'"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "$path holds no figures"
+    }
+    return $figures
+}
+
+# area in um2: the LEF of our cells, the kit Liberty of kit cells, and the sum
+# of the kit cells in a kit-only register
+proc energy::area {circuit} {
+    variable root
+    if {[string match ibrel_* $circuit]} {
+        set lef [file join $root lef $circuit.lef]
+        if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [slurp $lef] - width height]} {
+            error "$lef has no SIZE line"
+        }
+        return [expr {$width * $height}]
+    }
+    if {[string match kitonly_* $circuit]} {
+        set netlist [file join $root build kitonly $circuit.spice]
+        set sum 0.0
+        set count 0
+        foreach {- type} [regexp -all -inline -line {^[xX]\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*$} [slurp $netlist]] {
+            set sum [expr {$sum + [area $type]}]
+            incr count
+        }
+        if {$count == 0} {
+            error "$netlist has no kit cell"
+        }
+        return $sum
+    }
+    variable liberty_text
+    if {![info exists liberty_text]} {
+        set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+            [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]]
+        set liberty_text [slurp [file join $pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    }
+    set start [string first "cell (\"$circuit\")" $liberty_text]
+    if {$start < 0 || ![regexp -start $start {area : ([0-9.]+)} $liberty_text - value]} {
+        error "no area for $circuit in the kit Liberty"
+    }
+    return $value
+}
+
+# the greatest value of a corner-to-value dict, and its corner
+proc energy::worst {values} {
+    set worst ""
+    dict for {corner value} $values {
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $corner $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "no values to pick the worst of"
+    }
+    return $worst
+}
+
+# A ratio of total clock energy at 1.0 or above is a miss.
+proc energy::miss {ratio} {
+    expr {$ratio >= 1.0}
+}
+
+# the figures a ratio compares, from one circuit's figures
+proc energy::compared {figures} {
+    foreach name {total_clock internal_dtog tcq_rise tcq_fall setup_rise setup_fall} {
+        if {![dict exists $figures $name]} {
+            error "figure $name is missing"
+        }
+    }
+    dict create \
+        total [dict get $figures total_clock] \
+        toggling [dict get $figures internal_dtog] \
+        tcq [expr {max([dict get $figures tcq_rise], [dict get $figures tcq_fall])}] \
+        setup [expr {max([dict get $figures setup_rise], [dict get $figures setup_fall])}]
+}
+
+# rows {cell twin corner total toggling tcq setup area} of the ratio tables
+proc energy::ratios {figures areas} {
+    set rows {}
+    dict for {cell twins} $energy::twins {
+        foreach corner [lsort -unique [lmap key [dict keys $figures] {lindex $key 1}]] {
+            if {![dict exists $figures [list $cell $corner]]} {
+                continue
+            }
+            set ours [compared [dict get $figures [list $cell $corner]]]
+            foreach twin $twins {
+                if {![dict exists $figures [list $twin $corner]]} {
+                    error "no figures for $twin at $corner, beside $cell"
+                }
+                set theirs [compared [dict get $figures [list $twin $corner]]]
+                set row [list $cell $twin $corner]
+                foreach name {total toggling tcq setup} {
+                    lappend row [expr {[dict get $ours $name] / [dict get $theirs $name]}]
+                }
+                lappend row [expr {[dict get $areas $cell] / [dict get $areas $twin]}]
+                lappend rows $row
+            }
+        }
+    }
+    return $rows
+}
+
+# misses {cell twin worst-corner ratio corner ratio ...}, one per pair
+proc energy::misses {rows} {
+    set pairs [dict create]
+    foreach row $rows {
+        lassign $row cell twin corner total
+        dict set pairs [list $cell $twin] $corner $total
+    }
+    set misses {}
+    dict for {pair values} $pairs {
+        lassign [worst $values] corner ratio
+        if {[miss $ratio]} {
+            lappend misses [list {*}$pair $corner $ratio $values]
+        }
+    }
+    return $misses
+}
+
+proc energy::short {circuit} {
+    regsub {^sky130_fd_sc_hd__} $circuit ""
+}
+
+# reStructuredText simple table
+proc energy::table {header rows} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule [string trimright [join [lmap width $widths cell $header {format %-*s $width $cell}] "  "]] $rule]
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
+    }
+    lappend lines $rule
+    join $lines \n
+}
+
+# doc/energy.rst from the figures of every circuit and corner
+proc energy::report {figures areas command commit} {
+    set corners [lsort -unique [lmap key [dict keys $figures] {lindex $key 1}]]
+    set corners [concat [lsearch -all -inline $corners tt_*] [lsearch -all -inline -not $corners tt_*]]
+    set rows [ratios $figures $areas]
+    set text [list \
+        ".. Generated by benches/energy.tcl report; edit the generator, not this file." "" \
+        "Energy and timing against the kit" \
+        "=================================" "" \
+        "Each Ibrel cell is benched beside the kit cells a designer would use in its place:\
+        edfxtp_1, the kit flop with its set or reset, and the kit-only register that yosys maps\
+        without our cells (kitonly_edfrtp is dfrtp_1 with mux2_1, kitonly_edfbbp is dfbbp_1 with\
+        mux2_1 and nand2b_1). Every circuit is the netlist that \`\`signoff extract\`\` writes from\
+        its layout, and all run on one bench, benches/energy.tcl with benches/energy_deck.sp." "" \
+        "The clock runs at 100 MHz with a straight ramp of 122.5 ps from 20% to 80% (the kit\
+        Liberty's middle transition index), Q carries 5 fF, and every input has its own source.\
+        Energies are per clock cycle, averaged over 16 cycles after four cycles of warm-up." "" \
+        ]
+    lappend text [table {figure definition} {
+        {{clock pin} {VDD times the charge into CLK from the start of each rise to the start of the next fall, with D low}}
+        {{internal} {energy from VPWR and VPB, less leakage and less 5 fF x VDD^2 for each rise of Q}}
+        {{D toggling} {D changes every cycle, and VDD times the charge into D and DE while they are high is added}}
+        {{DE low} {enable circuits only: DE low and D toggling, with the same addition}}
+        {{total clock} {clock pin plus internal with D static, the greater of D low and D high}}
+        {{CLK cap} {charge into CLK over its swing}}
+        {{clock to Q} {CLK 50% to Q 50% with D toggling}}
+        {{setup} {bracketed to 1 ps on a 10% push-out of clock to Q, with D rising and with D falling}}
+    }] ""
+    lappend text "In the ratio tables, clock to Q is the greater of rise and fall and setup the greater of\
+        D rising and D falling. A ratio below 1.0 favours the Ibrel cell. Every ratio of total\
+        clock energy at 1.0 or above is a miss and stands in signoff/pending." ""
+    lappend text "This report was made by \`\`$command\`\` on commit $commit." ""
+    foreach corner $corners {
+        lappend text $corner [string repeat - [string length $corner]] ""
+        set table {}
+        foreach key [dict keys $figures] {
+            lassign $key circuit at
+            if {$at ne $corner} {
+                continue
+            }
+            set row [list [short $circuit] [format %.2f [dict get $areas $circuit]]]
+            foreach name {clock_pin internal_dlow internal_dhigh internal_dtog internal_delow total_clock clk_cap \
+                    tcq_rise tcq_fall setup_rise setup_fall} {
+                if {![dict exists $figures $key $name]} {
+                    lappend row -
+                } elseif {$name eq "clk_cap"} {
+                    lappend row [format %.2f [dict get $figures $key $name]]
+                } elseif {[string match tcq_* $name] || [string match setup_* $name]} {
+                    lappend row [format %.0f [dict get $figures $key $name]]
+                } else {
+                    lappend row [format %.1f [dict get $figures $key $name]]
+                }
+            }
+            lappend table $row
+        }
+        lappend text [table {circuit {area um2} {clock pin fJ} {internal D low fJ} {internal D high fJ} \
+            {internal D toggling fJ} {internal DE low fJ} {total clock fJ} {CLK fF} {clk-Q rise ps} \
+            {clk-Q fall ps} {setup rise ps} {setup fall ps}} $table] ""
+        set table {}
+        foreach row $rows {
+            lassign $row cell twin at total toggling tcq setup area
+            if {$at eq $corner} {
+                lappend table [list $cell [short $twin] [format %.3f $total] [format %.3f $toggling] \
+                    [format %.3f $tcq] [format %.3f $setup] [format %.3f $area] \
+                    [expr {[miss $total] ? "miss" : "-"}]]
+            }
+        }
+        lappend text [table {{Ibrel cell} against {total clock} {D toggling} {clock to Q} setup area {total clock miss}} $table] ""
+    }
+    lappend text Misses ------ ""
+    set misses [misses $rows]
+    if {[llength $misses] == 0} {
+        lappend text "No ratio of total clock energy is at 1.0 or above." ""
+    } else {
+        lappend text "The total clock energy of these cells is not below that of the circuit named, at\
+            the corner with the greatest ratio." ""
+        set table {}
+        foreach miss $misses {
+            lassign $miss cell twin corner ratio
+            lappend table [list $cell [short $twin] $corner [format %.3f $ratio]]
+        }
+        lappend text [table {{Ibrel cell} against {worst corner} ratio} $table] ""
+    }
+    return "[string trimright [join $text \n]]\n"
+}
+
+# Total clock energy of a cell and its twins at sign-off's corner, on the
+# netlist sign-off extracted and kit cells extracted by signoff alike.
+proc energy::signoff {cell corner folder header netlist} {
+    variable root
+    set kit [file join $folder kit]
+    set kit_netlists [lmap name $energy::kit_cells {file join $kit $name.spice}]
+    exec signoff extract [file join $root signoff ibrel.toml] {*}$energy::kit_cells \
+        --to $kit --out [file join $folder extract] > [file join $folder extract.log] 2>@1
+    set options [list -header $header -modes {dlow dhigh} -setup 0]
+    set ours [dict get [measure $cell [list $netlist] $corner [file join $folder $cell] {*}$options] total_clock]
+    set lines [list [format "total_clock = %.4f" $ours]]
+    foreach twin [dict get $energy::twins $cell] {
+        if {[string match kitonly_* $twin]} {
+            set wrapper [file join $kit $twin.spice]
+            exec tclsh [file join $root benches kitonly.tcl] [file join $root build kitonly $twin.json] \
+                $wrapper {*}$kit_netlists 2>@1
+            set netlists [list $wrapper {*}$kit_netlists]
+        } else {
+            set netlists [list [file join $kit $twin.spice]]
+        }
+        set theirs [dict get [measure $twin $netlists $corner [file join $folder $twin] {*}$options] total_clock]
+        lappend lines [format "total_clock_%s = %.4f" [short $twin] $theirs]
+        lappend lines [format "ratio_%s = %.4f" [short $twin] [expr {$ours / $theirs}]]
+    }
+    return $lines
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command [lindex $argv 0]
+    if {[catch {
+        switch -- $command {
+            measure {
+                if {[llength $argv] < 5} {
+                    error "usage: tclsh benches/energy.tcl measure CELL CORNER FOLDER NETLIST... ?-option value?"
+                }
+                lassign $argv - cell corner folder
+                set rest [lrange $argv 4 end]
+                set first_option [lsearch -glob $rest -*]
+                set netlists [expr {$first_option < 0 ? $rest : [lrange $rest 0 $first_option-1]}]
+                set options [expr {$first_option < 0 ? {} : [lrange $rest $first_option end]}]
+                file mkdir $folder
+                puts [energy::figure_lines [energy::measure $cell $netlists $corner $folder {*}$options]]
+            }
+            report {
+                if {[llength $argv] < 4} {
+                    error "usage: tclsh benches/energy.tcl report OUT COMMAND FIGURES..."
+                }
+                lassign $argv - out command
+                set figures [dict create]
+                set areas [dict create]
+                foreach path [lrange $argv 3 end] {
+                    set corner [file tail [file dirname $path]]
+                    set circuit [file tail [file dirname [file dirname $path]]]
+                    energy::corner $corner
+                    dict set figures [list $circuit $corner] [energy::read_figures $path]
+                    dict set areas $circuit [energy::area $circuit]
+                }
+                set commit [exec git -C $energy::root rev-parse --short HEAD]
+                if {[exec git -C $energy::root status --porcelain --untracked-files=no] ne ""} {
+                    append commit " with uncommitted changes"
+                }
+                energy::spit $out [energy::report $figures $areas $command $commit]
+                foreach miss [energy::misses [energy::ratios $figures $areas]] {
+                    lassign $miss cell twin corner ratio
+                    puts [format "miss  %s total clock energy %.3f of %s's at %s" $cell $ratio [energy::short $twin] $corner]
+                }
+                puts "report   $out"
+            }
+            signoff {
+                if {[llength $argv] != 2 || ![dict exists $energy::twins [lindex $argv 1]]} {
+                    error "usage: tclsh benches/energy.tcl signoff CELL, with CELL one of [dict keys $energy::twins]"
+                }
+                set cell [lindex $argv 1]
+                foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+                    if {![info exists env($name)] || $env($name) eq ""} {
+                        error "$name is not set; sign-off runs this step"
+                    }
+                }
+                puts [join [energy::signoff $cell $env(SIGNOFF_CORNER) $env(SIGNOFF_DIR) \
+                    [energy::slurp $env(SIGNOFF_HEADER)] $env(SIGNOFF_NETLIST)] \n]
+            }
+            default {
+                error "usage: tclsh benches/energy.tcl measure|report|signoff ..."
+            }
+        }
+    } message]} {
+        puts stderr "energy: $message"
+        exit 1
+    }
+}
