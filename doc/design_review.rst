@@ -39,7 +39,7 @@ Findings of the first review
      - Clock-pin energy taken as the charge into CLK over a whole cycle comes out near zero, because the charge flows back on the falling edge.
      - wrong result
      - Clock-pin energy is VDD times the charge delivered into CLK while it rises, and a known capacitor in place of the cell must give C V^2.
-     - Not built yet. The energy bench and its capacitor check come in step 7, as ``energy:bench``.
+     - The energy bench (benches/energy.tcl) takes the clock-pin energy from the start of each rise of CLK to the start of the next fall. Test energy-5.1 of tests/energy.test puts 2 fF in place of the CLK pin and holds the figure to C V^2 within 2%.
    * - R6
      - The lc exemption in the duplicate test looked only at D static, so a conditional-clocking cell passed by construction while costing more with D toggling.
      - wrong result
@@ -74,7 +74,47 @@ Findings of the first review
      - The cell table named dfbbp_2 as a kit twin, and the kit has no such cell.
      - minor
      - The drive 2 cells are compared with dfrtp_2 and dfbbn_2.
-     - Not built yet. The energy bench's cell list comes in step 7, as ``energy:bench``, and the drive 2 cells stand as ``ibrel_edfrtp_2:cell`` and ``ibrel_edfbbp_2:cell``.
+     - The energy bench's list of twins names only kit cells that exist (edfxtp_1, dfrtp_1 and dfbbp_1, and the kit-only registers), since the extraction of each one fails on a name the kit lacks. The drive 2 cells are not drawn yet and stand as ``ibrel_edfrtp_2:cell`` and ``ibrel_edfbbp_2:cell``.
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the first cell landed. The energy bench moved ahead of the topology study, the study took on clock-stopping enable candidates, the enable cells get a density redraw, and a synthesis map was added. A review of the changed plan found five more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - The load hand check held the internal energy difference between 10 fF and 5 fF on Q to 5 fF x VDD^2 / 2. Internal energy already takes the load's C V^2 out, so a correct bench fails it and only a bench without the subtraction passes.
+     - blocks
+     - The raw VPWR energy difference is held to 5 fF x VDD^2 / 2 within 3%, and the internal energy difference to within 1 fJ of zero, which catches both a missing and a doubled subtraction.
+     - Test energy-5.2 of tests/energy.test, on edfxtp_1 as ``signoff extract`` writes it, at tt_025C_1v80 with D toggling.
+   * - R14
+     - An lc cell that missed its bound left the library list, so sign-off stopped judging it, and a ratio drifting across 0.8 switched its whole sign-off on and off.
+     - wrong result
+     - An lc cell is always listed and signed off. The bound decides only the duplicate test's exemption and a pending row, which blocks a release.
+     - Not built yet. The lc cells stand as ``ibrel_dfbbp_lc_1:cell`` and its second-release rows, and the duplicate test as ``energy:duplicate-test``.
+   * - R15
+     - A cell that takes D into a transmission gate is charged partly from the D source, which no VPWR figure counts. At about 2 fF that is some 3 fJ a cycle in the cell's favour with D toggling.
+     - wrong result
+     - Every D-toggling and DE-low figure adds VDD times the charge into D and DE while they rise, for kit cells too.
+     - The energy bench adds VDD times the charge into D and DE from the start of each rise to the start of the next fall. Test energy-5.6 puts 2 fF more straight on the D pin of edfxtp_1, not through a switch, and holds the added energy to 2 fF x VDD^2 / 2 within 3%.
+   * - R16
+     - ibrel_edfbbp_1 was compared with dfrtp_1 plus mux2_1, which has no set and no Q_N. Without the map, yosys builds a register with reset priority, set and enable from dfbbp_1, mux2_1 and nand2b_1 (50.05 um2).
+     - wrong result
+     - Each enable cell is benched against the kit-only netlist that yosys writes for the same register without the map.
+     - The energy bench's kit-only registers. benches/kitonly holds the RTL of both registers and the yosys script, and ``make kitonly`` maps them to dfrtp_1 with mux2_1 (36.28 um2) and dfbbp_1 with mux2_1 and nand2b_1 (50.05 um2).
+   * - R17
+     - Setup figures steer the study and the report, but nothing checked them. A search with the sense of D swapped is off by about 2x (edfxtp_1 at tt: 120 ps D rising, 244 ps D falling in the kit Liberty).
+     - wrong result
+     - One kit cell's setup, D rising and D falling, is compared with its Liberty at the same slews, tightly enough to catch 2x or a swap.
+     - Test energy-5.4 holds the bench's setup of edfxtp_1 at 10 ps slews to the tt Liberty within 35% for each sense, and energy-5.5 shows that the Liberty reader takes the two senses apart. Tying the bench's setup to our own Liberty waits for the characteriser, ``char:characteriser``.
 
 Second review
 -------------

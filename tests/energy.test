@@ -173,6 +173,8 @@ test energy-5.1 {2 fF on CLK takes C VDD^2 a cycle and reads 2 fF, within 2%} -b
     set figures [energy::measure energy_capacitor [list [file join $cases energy_capacitor.spice]] $tt \
         [file join $temp capacitor] -modes dlow -setup 0]
     set expected [expr {2e-15 * 1.8 * 1.8 * 1e15}]
+    puts [format "capacitor: clock pin %.3f fJ for %.3f, CLK %.3f fF" [dict get $figures clock_pin] $expected \
+        [dict get $figures clk_cap]]
     list [expr {abs([dict get $figures clock_pin] / $expected - 1) < 0.02}] \
         [expr {abs([dict get $figures clk_cap] / 2.0 - 1) < 0.02}] \
         [expr {abs([dict get $figures internal_dlow]) < 0.01}]
@@ -184,6 +186,7 @@ test energy-5.2 {10 fF less 5 fF on Q: raw within 3% of 5 fF VDD^2/2, internal w
     set expected [expr {5e-15 * 1.8 * 1.8 / 2 * 1e15}]
     set raw [expr {[dict get $large raw_dtog] - [dict get $small raw_dtog]}]
     set internal [expr {[dict get $large internal_dtog] - [dict get $small internal_dtog]}]
+    puts [format "load: raw %.3f fJ for %.3f, internal %.3f fJ" $raw $expected $internal]
     list [expr {abs($raw / $expected - 1) < 0.03}] [expr {abs($internal) < 1.0}]
 } -result {1 1}
 
@@ -193,6 +196,8 @@ test energy-5.3 {clock to Q within 2 ps of a deck written by hand} -body {
     set deck [string map [list @MODELS@ [energy::header $tt] @NETLIST@ $netlist] \
         [slurp [file join $cases energy_tcq.sp]]]
     set hand [energy::measures [energy::ngspice [file join $temp hand] hand $deck] {hand_rise hand_fall}]
+    puts [format "clock to Q: bench %.1f and %.1f ps, hand %.1f and %.1f ps" [dict get $figures tcq_rise] \
+        [dict get $figures tcq_fall] [expr {[dict get $hand hand_rise] * 1e12}] [expr {[dict get $hand hand_fall] * 1e12}]]
     list [expr {abs([dict get $figures tcq_rise] - [dict get $hand hand_rise] * 1e12) < 2}] \
         [expr {abs([dict get $figures tcq_fall] - [dict get $hand hand_fall] * 1e12) < 2}]
 } -result {1 1}
@@ -202,6 +207,9 @@ test energy-5.6 {2 fF more on D adds 2 fF VDD^2/2 a cycle of D toggling within 3
     set loaded [energy::measure energy_dcap [list [kit_netlist] [file join $cases energy_dcap.spice]] $tt \
         [file join $temp dcap] -modes dtog -setup 0]
     set expected [expr {2e-15 * 1.8 * 1.8 / 2 * 1e15}]
+    puts [format "D capacitor: inputs %.3f fJ and internal %.3f fJ more, for %.3f" \
+        [expr {[dict get $loaded inputs_dtog] - [dict get $bare inputs_dtog]}] \
+        [expr {[dict get $loaded internal_dtog] - [dict get $bare internal_dtog]}] $expected]
     list [expr {abs(([dict get $loaded inputs_dtog] - [dict get $bare inputs_dtog]) / $expected - 1) < 0.03}] \
         [expr {abs(([dict get $loaded internal_dtog] - [dict get $bare internal_dtog]) / $expected - 1) < 0.03}]
 } -result {1 1}
@@ -232,6 +240,7 @@ test energy-5.4 {setup of D rising and falling within 35% of the kit Liberty} -b
     foreach sense {rise fall} {
         set setup [expr {1e12 * [energy::setup_search $kit_cell $ports [list $netlist] [energy::header $tt] \
             1.8 $tt $sense 0.01e-9 [file join $temp setup]]}]
+        puts [format "setup %s: bench %.1f ps, Liberty %.1f ps" $sense $setup [dict get $liberty $sense]]
         lappend result [expr {abs($setup / [dict get $liberty $sense] - 1) < 0.35}]
     }
     set result

@@ -27,7 +27,9 @@ The other cells of the plan follow in later releases.
     make
     make test
 
-`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, simulates each cell's schematic on its function bench (`make bench`), places and routes the block (`make block`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), places and routes the block (`make block`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+
+The energy bench runs every cell and the kit cells it replaces on the netlists that `signoff extract` writes, at tt_025C_1v80 and ss_100C_1v60, one job per circuit and corner. `make energy` writes its report to build/energy/energy.rst, and `make energy-report` copies it to doc/, where the document Energy and timing against the kit keeps the last one with the commit it was made on. Sign-off runs the same bench for the ratios of total clock energy, which the specification wants below 1.0 against every kit twin.
 
 The block is a small design in which the cells are placed and routed among kit cells by OpenROAD, so that sign-off's routed check can judge them in a real layout. The block and its document, Routed block, are in block/.
 
@@ -42,7 +44,8 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | xschem | netlists from the schematics |
 | magic | drawing the layouts and writing GDS and LEF |
 | netgen | LVS, run by sign-off |
-| ngspice | simulation, for characterisation and in sign-off |
+| ngspice | simulation, for characterisation, the energy bench and sign-off |
+| yosys | the kit-only registers of the energy bench, and the block's synthesis in the flow scripts |
 | klayout and its Python module | DRC in sign-off, with the Python in $PYTHON_EXE |
 | OpenROAD flow scripts, with openroad, yosys and OpenSTA | placing and routing the block, on the sky130hd platform |
 | GNU time | the flow scripts time each step with it |
