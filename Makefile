@@ -133,7 +133,7 @@ block-picture: $(BLOCK_FINAL)/6_final.gds
 	klayout -zz -r block/picture.py -rd gds=$< \
 	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=block/ibrel_block.png
 
-signoff: all block
+signoff: all block kitonly
 	signoff run signoff/ibrel.toml
 
 # Each stage prints its time, which .ci/run collects.

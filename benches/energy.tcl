@@ -754,7 +754,9 @@ proc energy::report {figures areas command commit} {
         edfxtp_1, the kit flop with its set or reset, and the kit-only register that yosys maps\
         without our cells (kitonly_edfrtp is dfrtp_1 with mux2_1, kitonly_edfbbp is dfbbp_1 with\
         mux2_1 and nand2b_1). Every circuit is the netlist that \`\`signoff extract\`\` writes from\
-        its layout, and all run on one bench, benches/energy.tcl with benches/energy_deck.sp." "" \
+        its layout, and all run on one bench, benches/energy.tcl with benches/energy_deck.sp. The\
+        kit-only registers join their extracted cells with ideal wires, so the wire between mux2_1\
+        and the flop carries no capacitance." "" \
         "The clock runs at 100 MHz with a straight ramp of 122.5 ps from 20% to 80% (the kit\
         Liberty's middle transition index), Q carries 5 fF, and every input has its own source.\
         Energies are per clock cycle, averaged over 16 cycles after four cycles of warm-up." "" \
