@@ -152,4 +152,4 @@ Size
      - 50.0
      - 
 
-Our area is the figure ibrel_edfbbp_1.area_um2 of ``signoff run signoff/ibrel.toml`` on the landing that added the cell, and our width is the SIZE of lef/ibrel_edfbbp_1.lef. Our transistor count is that of the LVS netlist that ``make netlists`` writes, which lvs matched with 42 devices in the same run. The kit's areas are those of its tt_025C_1v80 Liberty, and its transistor counts are those of its SPICE netlists. The cell is 50% larger than dfbbp_1 for two transistors more, and only 2.5% smaller than the three kit cells it replaces. Like ibrel_edfrtp_1 it is drawn at the wide device spacing of our present layout library, and both enable cells are to be redrawn at the kit's density. On the energy bench, the cell's total clock energy with D static is 52.1 fJ at tt_025C_1v80, which is 0.958 of edfxtp_1's but 1.073 of dfbbp_1's, and its clock to Q is 1.03 times dfbbp_1's. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit 3211e69, and the ratios against dfbbp_1 and against the kit-only register stand in signoff/pending as misses.
+Our area is the figure ibrel_edfbbp_1.area_um2 of ``signoff run signoff/ibrel.toml`` on the landing that added the cell, and our width is the SIZE of lef/ibrel_edfbbp_1.lef. Our transistor count is that of the LVS netlist that ``make netlists`` writes, which lvs matched with 42 devices in the same run. The kit's areas are those of its tt_025C_1v80 Liberty, and its transistor counts are those of its SPICE netlists. The cell is 50% larger than dfbbp_1 for two transistors more, and only 2.5% smaller than the three kit cells it replaces. Like ibrel_edfrtp_1 it is drawn at the wide device spacing of our present layout library, and both enable cells are to be redrawn at the kit's density. On the energy bench, the cell's total clock energy with D static is 52.1 fJ at tt_025C_1v80, which is 0.958 of edfxtp_1's but 1.073 of dfbbp_1's, and its clock to Q is 1.03 times dfbbp_1's. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit b38260c, and the ratios against dfbbp_1 and against the kit-only register stand in signoff/pending as misses.

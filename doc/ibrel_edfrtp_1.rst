@@ -92,4 +92,4 @@ Size
      - 25.0
      - 28
 
-Our area is the figure ibrel_edfrtp_1.area_um2 of ``signoff run signoff/ibrel.toml`` on the landing that compacted the cell to 30 sites, and our width is the SIZE of lef/ibrel_edfrtp_1.lef. Our transistor count is that of the LVS netlist that ``make netlists`` writes. The kit's areas are those of its tt_025C_1v80 Liberty, and its transistor counts are those of its SPICE netlists. The cell is 25% larger than edfxtp_1, which does the same with no reset in the same number of transistors. Ours spaces its devices wider wherever a met1 track comes down to li1 or a crossed clock gate needs its poly jog. On the energy bench, the cell's total clock energy with D static is 50.9 fJ at tt_025C_1v80, which is 0.935 of edfxtp_1's but 1.038 of dfrtp_1's, and its clock to Q is 1.21 times edfxtp_1's. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit 3211e69, and the ratios against dfrtp_1 and against dfrtp_1 with mux2_1 stand in signoff/pending as misses.
+Our area is the figure ibrel_edfrtp_1.area_um2 of ``signoff run signoff/ibrel.toml`` on the landing that compacted the cell to 30 sites, and our width is the SIZE of lef/ibrel_edfrtp_1.lef. Our transistor count is that of the LVS netlist that ``make netlists`` writes. The kit's areas are those of its tt_025C_1v80 Liberty, and its transistor counts are those of its SPICE netlists. The cell is 25% larger than edfxtp_1, which does the same with no reset in the same number of transistors. Ours spaces its devices wider wherever a met1 track comes down to li1 or a crossed clock gate needs its poly jog. On the energy bench, the cell's total clock energy with D static is 50.9 fJ at tt_025C_1v80, which is 0.935 of edfxtp_1's but 1.038 of dfrtp_1's, and its clock to Q is 1.21 times edfxtp_1's. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit b38260c, and the ratios against dfrtp_1 and against dfrtp_1 with mux2_1 stand in signoff/pending as misses.
