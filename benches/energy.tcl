@@ -685,7 +685,7 @@ proc energy::ratios {figures areas} {
     dict for {cell twins} $energy::twins {
         foreach corner [lsort -unique [lmap key [dict keys $figures] {lindex $key 1}]] {
             if {![dict exists $figures [list $cell $corner]]} {
-                continue
+                error "no figures for $cell at $corner"
             }
             set ours [compared [dict get $figures [list $cell $corner]]]
             foreach twin $twins {
@@ -705,7 +705,7 @@ proc energy::ratios {figures areas} {
     return $rows
 }
 
-# misses {cell twin worst-corner ratio corner ratio ...}, one per pair
+# misses {cell twin worst-corner ratio {corner ratio ...}}, one per pair
 proc energy::misses {rows} {
     set pairs [dict create]
     foreach row $rows {

@@ -137,6 +137,11 @@ test energy-3.7 {no miss where every corner is under 1.0} -body {
     energy::misses {{a b tt 0.999 0 0 0 0} {a b ss 0.98 0 0 0 0}}
 } -result {}
 
+test energy-3.8 {an Ibrel cell without figures at a benched corner fails} -body {
+    set twin {total_clock 50 internal_dtog 90 tcq_rise 400 tcq_fall 410 setup_rise 100 setup_fall 200}
+    energy::ratios [dict create {sky130_fd_sc_hd__edfxtp_1 tt_025C_1v80} $twin] {}
+} -returnCodes error -result {no figures for ibrel_edfrtp_1 at tt_025C_1v80}
+
 # figures files and corners
 
 test energy-4.1 {figures file reads back} -body {
