@@ -24,11 +24,13 @@ namespace eval energy {
     variable supplies {VGND VNB VPB VPWR}
     variable outputs {Q Q_N}
     variable modes {dlow dhigh dtog delow}
+    variable settle 0
 
     # setup search
     variable setup_reference 1.5e-9
     variable setup_early -0.3e-9
     variable setup_resolution 1e-12
+    variable hold_early 0.2e-9
     variable pushout 0.1
 
     # Ibrel cells and the circuits a designer would use instead
@@ -119,7 +121,7 @@ proc energy::ports {cell netlists} {
 # levels captured at edge k
 proc energy::data_level {mode k} {
     switch -- $mode {
-        dlow {return 0}
+        dlow - delow_static {return 0}
         dhigh {return 1}
         dtog - delow {return [expr {$k % 2}]}
     }
@@ -127,7 +129,7 @@ proc energy::data_level {mode k} {
 }
 
 proc energy::enable_level {mode k} {
-    expr {$mode eq "delow" && $k >= 2 ? 0 : 1}
+    expr {$mode in {delow delow_static} && $k >= 2 ? 0 : 1}
 }
 
 # Q after each edge, by the enable flop's function
@@ -175,7 +177,13 @@ proc energy::waveform {pin mode} {
             }
             return [list $first $events]
         }
-        RESET_B - SET_B {
+        RESET_B {
+            # With settle set, a reset pulse before the first edge gives
+            # every circuit a known state, which a conditionally clocked
+            # flop needs.
+            return [expr {$energy::settle ? {0 {1e-9 1}} : {1 {}}}]
+        }
+        SET_B {
             return {1 {}}
         }
     }
@@ -443,12 +451,38 @@ proc energy::run_mode {cell ports netlists header vdd corner mode slew load fold
     mode_figures [measures $output [asked $deck]] $facts
 }
 
-# deck for one setup trial: edge A loads the old level, edge B the new one
-proc energy::setup_deck {cell ports netlists header vdd corner sense setup slew} {
-    set old [expr {$sense eq "rise" ? 0 : 1}]
-    set edge_a 1e-9
-    set edge_b 5e-9
-    set stop 8e-9
+# Edge times of a capture trial. A setup trial keeps the 4 ns clock it has
+# always had; a hold trial stretches its phases to the clock ramp, so that
+# the slowest ramp still leaves the high phase to settle in.
+proc energy::capture_timing {kind clock_slew} {
+    if {$kind eq "setup"} {
+        return {edge_a 1e-9 fall_a 3e-9 edge_b 5e-9 fall_b 7e-9 stop 8e-9 load 0}
+    }
+    set ramp [ramp $clock_slew]
+    set phase [expr {max(2e-9, 1e-9 + 2 * $ramp)}]
+    set edge_a [expr {1e-9 + $ramp}]
+    set edge_b [expr {$edge_a + 2 * $phase}]
+    dict create edge_a $edge_a fall_a [expr {$edge_a + $phase}] edge_b $edge_b \
+        fall_b [expr {$edge_b + $phase}] stop [expr {$edge_b + $phase - $ramp / 2 - 0.1e-9}] \
+        load [expr {$edge_a + 1.5 * $phase}]
+}
+
+# Deck for one capture trial: edge A stores the old level and edge B the
+# captured one. The run goes on 0.1 ns past the last sample, because ngspice
+# may stop just short of its stop time and then has no value there. In a setup trial D takes the captured level OFFSET before
+# edge B; in a hold trial D holds it from the low phase and leaves it OFFSET
+# after edge B. The sense is that of D's change around edge B.
+proc energy::capture_deck {cell ports netlists header vdd corner kind sense offset slew {clock_slew ""}} {
+    if {$kind ni {setup hold}} {
+        error "capture kind $kind is not setup or hold"
+    }
+    if {$clock_slew eq ""} {
+        set clock_slew $slew
+    }
+    set captured [expr {($kind eq "setup") == ($sense eq "rise") ? 1 : 0}]
+    set old [expr {1 - $captured}]
+    set timing [capture_timing $kind $clock_slew]
+    dict with timing {}
     set sources {}
     foreach port $ports {
         if {$port ni $energy::inputs} {
@@ -456,35 +490,42 @@ proc energy::setup_deck {cell ports netlists header vdd corner sense setup slew}
         }
         set first 1
         set events {}
+        set port_slew $slew
         switch -- $port {
             CLK {
                 set first 0
-                set events [list $edge_a 1 3e-9 0 $edge_b 1 7e-9 0]
+                set events [list $edge_a 1 $fall_a 0 $edge_b 1 $fall_b 0]
+                set port_slew $clock_slew
             }
             D {
                 set first $old
-                set events [list [expr {$edge_b - $setup}] [expr {1 - $old}]]
+                if {$kind eq "setup"} {
+                    set events [list [expr {$edge_b - $offset}] $captured]
+                } else {
+                    set events [list $load $captured [expr {$edge_b + $offset}] $old]
+                }
             }
         }
-        lappend sources "v[node $port] [node $port] 0 [pwl $first $events $vdd $slew]"
+        lappend sources "v[node $port] [node $port] 0 [pwl $first $events $vdd $port_slew]"
     }
+    set change [expr {$captured ? "rise" : "fall"}]
     set measures [list \
         ".meas tran q_before find v(q) at=[number $edge_b]" \
         ".meas tran q_after find v(q) at=[number $stop]" \
-        ".meas tran q_time trig at=[number $edge_b] targ v(q) val='vdd/2' $sense=1 td=[number $edge_b]"]
+        ".meas tran q_time trig at=[number $edge_b] targ v(q) val='vdd/2' $change=1 td=[number $edge_b]"]
     set nodes [lmap port $ports {expr {$port in {VGND VNB} ? 0 : [node $port]}}]
     string map [list \
-        @CELL@ $cell @MODE@ "setup $sense [number $setup]" @CORNER@ $corner @HEADER@ $header \
+        @CELL@ $cell @MODE@ "$kind $sense [number $offset]" @CORNER@ $corner @HEADER@ $header \
         @NETLISTS@ [join [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] \n] \
         @SLEW@ [number $slew] @LOAD@ [number $energy::load] \
         @SOURCES@ [join $sources \n] @NODES@ $nodes \
-        @STEP@ 1e-12 @STOP@ [number $stop] @MAXSTEP@ 1e-11 \
+        @STEP@ 1e-12 @STOP@ [number [expr {$stop + 0.1e-9}]] @MAXSTEP@ 1e-11 \
         @MEASURES@ [join $measures \n]] [slurp $energy::template]
 }
 
-# clock to Q of one trial, or "" where Q did not take the new level
-proc energy::setup_trial {values sense vdd} {
-    set old [expr {$sense eq "rise" ? 0 : 1}]
+# clock to Q of one trial, or "" where Q did not take the captured level
+proc energy::capture_trial {values captured vdd} {
+    set old [expr {1 - $captured}]
     set before [dict get $values q_before]
     if {$old ? $before < 0.9 * $vdd : $before > 0.1 * $vdd} {
         error "Q is [format %.3f $before] V before the test edge where $old is expected"
@@ -499,34 +540,49 @@ proc energy::setup_trial {values sense vdd} {
     dict get $values q_time
 }
 
-# one setup trial in a search; the count names its files
-proc energy::setup_try {search setup} {
+# one trial in a search; the count names its files
+proc energy::capture_try {search offset} {
     dict with search {
-        set deck [setup_deck $cell $ports $netlists $header $vdd $corner $sense $setup $slew]
-        set output [ngspice $folder setup_${sense}_[incr ::energy::trials] $deck]
+        set deck [capture_deck $cell $ports $netlists $header $vdd $corner $kind $sense $offset $slew $clock_slew]
+        set output [ngspice $folder ${kind}_${sense}_[incr ::energy::trials] $deck]
     }
-    setup_trial [measures $output [asked $deck] q_time] [dict get $search sense] [dict get $search vdd]
+    set captured [expr {($kind eq "setup") == ($sense eq "rise") ? 1 : 0}]
+    capture_trial [measures $output [asked $deck] q_time] $captured [dict get $search vdd]
 }
 
-# bisect setup time to the resolution on a 10% clock-to-Q push-out
-proc energy::setup_search {cell ports netlists header vdd corner sense slew folder} {
+# Bisect a setup or hold time to the resolution on a 10% clock-to-Q
+# push-out, between an offset at which the flop takes the wrong level and a
+# generous one at which it captures.
+proc energy::capture_search {kind cell ports netlists header vdd corner sense slew folder {clock_slew ""}} {
     set ::energy::trials 0
-    set search [dict create cell $cell ports $ports netlists $netlists header $header vdd $vdd \
-        corner $corner sense $sense slew $slew folder $folder]
-    set reference [setup_try $search $energy::setup_reference]
+    if {$clock_slew eq ""} {
+        set clock_slew $slew
+    }
+    set search [dict create kind $kind cell $cell ports $ports netlists $netlists header $header vdd $vdd \
+        corner $corner sense $sense slew $slew clock_slew $clock_slew folder $folder]
+    if {$kind eq "setup"} {
+        set generous $energy::setup_reference
+        set wrong $energy::setup_early
+    } else {
+        set timing [capture_timing hold $clock_slew]
+        set generous [expr {([dict get $timing fall_b] - [dict get $timing edge_b]) / 2}]
+        set wrong [expr {-[ramp $clock_slew] / 2 - $energy::hold_early}]
+    }
+    set reference [capture_try $search $generous]
     if {$reference eq ""} {
-        error "setup $sense: Q misses the edge with D [format %.0f [expr {$energy::setup_reference * 1e12}]] ps early"
+        error "$kind $sense: Q misses the edge with D [format %.0f [expr {$generous * 1e12}]] ps\
+            [expr {$kind eq "setup" ? "before" : "after"}] it"
     }
     set limit [expr {(1 + $energy::pushout) * $reference}]
-    set late [setup_try $search $energy::setup_early]
+    set late [capture_try $search $wrong]
     if {$late ne "" && $late <= $limit} {
-        error "setup $sense: Q takes D arriving [format %.0f [expr {-$energy::setup_early * 1e12}]] ps after the edge"
+        error "$kind $sense: Q takes the captured level with D [format %.0f [expr {$wrong * 1e12}]] ps from the edge"
     }
-    set low $energy::setup_early
-    set high $energy::setup_reference
+    set low $wrong
+    set high $generous
     while {$high - $low > $energy::setup_resolution} {
         set middle [expr {($low + $high) / 2}]
-        set delay [setup_try $search $middle]
+        set delay [capture_try $search $middle]
         if {$delay ne "" && $delay <= $limit} {
             set high $middle
         } else {
@@ -536,10 +592,19 @@ proc energy::setup_search {cell ports netlists header vdd corner sense slew fold
     return $high
 }
 
+proc energy::setup_search {cell ports netlists header vdd corner sense slew folder} {
+    capture_search setup $cell $ports $netlists $header $vdd $corner $sense $slew $folder
+}
+
+proc energy::hold_search {cell ports netlists header vdd corner sense slew folder {clock_slew ""}} {
+    capture_search hold $cell $ports $netlists $header $vdd $corner $sense $slew $folder $clock_slew
+}
+
 # every figure of one circuit at one corner, in fJ, fF and ps
 proc energy::measure {cell netlists corner folder args} {
     set options [dict merge [dict create -header "" -slew $energy::slew -load $energy::load \
-        -modes "" -setup 1] $args]
+        -modes "" -setup 1 -hold 0 -settle 0] $args]
+    set energy::settle [dict get $options -settle]
     set header [dict get $options -header]
     if {$header eq ""} {
         set header [header $corner]
@@ -577,10 +642,16 @@ proc energy::measure {cell netlists corner folder args} {
             [dict get $result clock_pin_dlow] + [dict get $result internal_dlow], \
             [dict get $result clock_pin_dhigh] + [dict get $result internal_dhigh])}]
     }
-    if {[dict get $options -setup]} {
-        foreach sense {rise fall} {
-            set setup [setup_search $cell $ports $netlists $header $vdd $corner $sense $slew $folder]
-            dict set result setup_$sense [expr {$setup * 1e12}]
+    if {"delow_static" in $modes} {
+        dict set result total_clock_delow [expr {[dict get $result clock_pin_delow_static] \
+            + [dict get $result internal_delow_static]}]
+    }
+    foreach kind {setup hold} {
+        if {[dict get $options -$kind]} {
+            foreach sense {rise fall} {
+                set time [capture_search $kind $cell $ports $netlists $header $vdd $corner $sense $slew $folder]
+                dict set result ${kind}_$sense [expr {$time * 1e12}]
+            }
         }
     }
     return $result

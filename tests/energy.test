@@ -255,4 +255,48 @@ test energy-5.5 {the Liberty reader finds the two senses apart} -body {
     dict map {sense value} [liberty_setup] {format %.1f $value}
 } -result {rise 120.4 fall 243.7}
 
+# hold of D in the kit Liberty at 10 ps slews, in ps
+proc liberty_hold {} {
+    set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A]
+    set text [slurp [file join $pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cell [string first "cell (\"$::kit_cell\")" $text]
+    set pin [string first {pin ("D")} $text $cell]
+    set kind [string first {timing_type : "hold_rising"} $text $pin]
+    set block [string range $text [string last "timing ()" $text $kind] $kind]
+    foreach sense {rise fall} {
+        set table [string first "${sense}_constraint (" $block]
+        if {$table < 0 || ![regexp -start $table {values\("([-0-9.]+),} $block - value]} {
+            error "no hold $sense table for D of $::kit_cell"
+        }
+        dict set hold $sense [expr {$value * 1e3}]
+    }
+    return $hold
+}
+
+test energy-5.6 {hold of D rising and falling within 35% of the kit Liberty} -body {
+    set netlist [kit_netlist]
+    set ports [energy::ports $kit_cell [list $netlist]]
+    set liberty [liberty_hold]
+    set result {}
+    foreach sense {rise fall} {
+        set hold [expr {1e12 * [energy::hold_search $kit_cell $ports [list $netlist] [energy::header $tt] \
+            1.8 $tt $sense 0.01e-9 [file join $temp hold]]}]
+        puts [format "hold %s: bench %.1f ps, Liberty %.1f ps" $sense $hold [dict get $liberty $sense]]
+        lappend result [expr {abs($hold / [dict get $liberty $sense] - 1) < 0.35}]
+    }
+    set result
+} -result {1 1}
+
+test energy-5.7 {the Liberty reader finds the two hold senses apart} -body {
+    dict map {sense value} [liberty_hold] {format %.1f $value}
+} -result {rise -100.5 fall -166.5}
+
+test energy-5.8 {a hold trial stretches its phases to a slow clock and keeps Q settled before the fall} -body {
+    set fast [energy::capture_timing hold 0.01e-9]
+    set slow [energy::capture_timing hold 1.5e-9]
+    list [format %.3f [expr {[dict get $fast fall_b] - [dict get $fast edge_b]}] ] \
+        [format %.3f [expr {([dict get $slow fall_b] - [dict get $slow edge_b]) * 1e9}]] \
+        [expr {[dict get $slow stop] < [dict get $slow fall_b] - [energy::ramp 1.5e-9] / 2}]
+} -result {0.000 6.000 1}
+
 cleanupTests
