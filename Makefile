@@ -15,26 +15,40 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists layout lef extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio
+.PHONY: all netlists layout lef extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio study study-report
 .DELETE_ON_ERROR:
 
 all: netlists layout lef
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(STUDY_NETLISTS)
 layout: $(GDS)
 lef: $(LEFS)
 
 # xschem exits 0 when a symbol is missing and writes the device as a comment.
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+define xschem_netlist
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	@rm -f $@
 	@HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
-	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/netlist/$*.log 2>&1 \
-	  || { echo "$<: xschem failed"; tail -20 build/netlist/$*.log; exit 1; }
+	  -o $(CURDIR)/$(@D) -N $(@F) $< > $(@D)/$*.log 2>&1 \
+	  || { echo "$<: xschem failed"; tail -20 $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; exit 1; }
 	@echo "netlist  $*"
+endef
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	$(xschem_netlist)
+
+# topology study candidates, drawn from their gate lists and netlisted alike
+STUDY_SCHEMATICS := $(filter-out draw,$(basename $(notdir $(wildcard xschem/study/*.tcl))))
+STUDY_NETLISTS := $(STUDY_SCHEMATICS:%=build/netlist/study/%.spice)
+
+xschem/study/%.sch: xschem/study/%.tcl xschem/study/draw.tcl
+	@tclsh xschem/study/draw.tcl $< $@
+
+build/netlist/study/%.spice: xschem/study/%.sch xschem/xschemrc
+	$(xschem_netlist)
 
 # One Magic session draws the cell and writes its GDS and LEF.
 build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
@@ -89,6 +103,58 @@ $(foreach circuit,$(ENERGY_CIRCUITS),$(foreach corner,$(ENERGY_CORNERS),$(eval $
 
 energy: $(ENERGY_FIGURES) $(KITONLY:%=build/kitonly/%.spice)
 	@tclsh benches/energy.tcl report build/energy/energy.rst "make energy" $(ENERGY_FIGURES)
+
+# Topology study on schematic netlists, with the kit twins' netlists from the
+# kit's SPICE. It is not part of make test, only its tests are.
+KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+STUDY_CIRCUITS := $(shell tclsh benches/study.tcl list circuits)
+STUDY_CORNERS := tt_025C_1v80 ss_100C_1v60
+STUDY_CONDITIONS := $(shell tclsh benches/study.tcl list conditions)
+STUDY_SLOW := $(shell tclsh benches/study.tcl list slow)
+STUDY_MARGINS := $(shell tclsh benches/study.tcl list margins)
+STUDY_BENCH := benches/study.tcl benches/energy.tcl benches/energy_deck.sp
+study_netlist = $(if $(filter sky130_fd_sc_hd__%,$(1)),build/study/kit/$(1).spice,$(if $(filter $(1),$(STUDY_SCHEMATICS)),build/netlist/study/$(1).spice,build/netlist/$(1).spice))
+
+build/study/kit/%.spice: $(KIT_SPICE)
+	@mkdir -p $(@D)
+	@awk '/^\.subckt $* /,/^\.ends/' $< > $@
+	@grep -q '^\.ends' $@ || { echo "$@: no $* in the kit's SPICE"; rm -f $@; exit 1; }
+
+define study_jobs
+build/study/energy/$(1)/%/figures.txt: $(call study_netlist,$(1)) $(STUDY_BENCH)
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@tclsh benches/study.tcl measure $(1) $$* $$(@D) $$< > $$@.part && mv $$@.part $$@
+	@echo "study    energy $(1) $$*"
+
+build/study/function/$(1)/%/result.txt: $(call study_netlist,$(1)) $(STUDY_BENCH)
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@tclsh benches/study.tcl function $(1) $$* $$(@D) $$< > $$@.part && mv $$@.part $$@
+	@echo "study    function $(1) $$*"
+
+build/study/slow/$(1)/%/result.txt: $(call study_netlist,$(1)) $(STUDY_BENCH)
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@tclsh benches/study.tcl slow $(1) $$* $$(@D) $$< > $$@.part && mv $$@.part $$@
+	@echo "study    slow clock $(1) $$*"
+
+build/study/margin/$(1)/%/samples.txt: $(call study_netlist,$(1)) $(STUDY_BENCH)
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@tclsh benches/study.tcl margin $(1) $$(subst /, ,$$*) $$(@D) $$< > $$@.part && mv $$@.part $$@
+	@echo "study    margin $(1) $$*"
+endef
+$(foreach circuit,$(STUDY_CIRCUITS),$(eval $(call study_jobs,$(circuit))))
+
+STUDY_RESULTS := \
+  $(foreach circuit,$(STUDY_CIRCUITS),$(STUDY_CORNERS:%=build/study/energy/$(circuit)/%/figures.txt)) \
+  $(foreach circuit,$(STUDY_CIRCUITS),$(STUDY_CONDITIONS:%=build/study/function/$(circuit)/%/result.txt)) \
+  $(foreach circuit,$(STUDY_CIRCUITS),$(STUDY_SLOW:%=build/study/slow/$(circuit)/%/result.txt)) \
+  $(STUDY_MARGINS:%=build/study/margin/%/samples.txt)
+
+study: $(STUDY_RESULTS)
+	@tclsh benches/study.tcl report build/study build/study/study.rst "make study"
+
+# Copy the tables of the last `make study` into doc/.
+study-report: build/study/study.rst
+	cp $< doc/topology_study_figures.rst
 
 # Copy the report of the last `make energy` into doc/.
 energy-report: build/energy/energy.rst
