@@ -180,7 +180,7 @@ proc energy::waveform {pin mode} {
         RESET_B {
             # With settle set, a reset pulse before the first edge gives
             # every circuit a known state, which a conditionally clocked
-            # flop needs.
+            # flop needs. Capture trials release it half way to edge A.
             return [expr {$energy::settle ? {0 {1e-9 1}} : {1 {}}}]
         }
         SET_B {
@@ -491,6 +491,10 @@ proc energy::capture_deck {cell ports netlists header vdd corner kind sense offs
         set first 1
         set events {}
         set port_slew $slew
+        if {$port eq "RESET_B" && $energy::settle} {
+            set events [list [expr {$edge_a / 2}] 1]
+            set first 0
+        }
         switch -- $port {
             CLK {
                 set first 0
