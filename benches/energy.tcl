@@ -180,7 +180,7 @@ proc energy::waveform {pin mode} {
         RESET_B {
             # With settle set, a reset pulse before the first edge gives
             # every circuit a known state, which a conditionally clocked
-            # flop needs. Capture trials release it half way to edge A.
+            # flop needs. Capture trials release it a quarter of the way to edge A.
             return [expr {$energy::settle ? {0 {1e-9 1}} : {1 {}}}]
         }
         SET_B {
@@ -455,12 +455,18 @@ proc energy::run_mode {cell ports netlists header vdd corner mode slew load fold
 # always had; a hold trial stretches its phases to the clock ramp, so that
 # the slowest ramp still leaves the high phase to settle in.
 proc energy::capture_timing {kind clock_slew} {
+    # a settled run leaves 1 ns more for the reset pulse to recover
+    set start [expr {$energy::settle ? 2e-9 : 1e-9}]
     if {$kind eq "setup"} {
-        return {edge_a 1e-9 fall_a 3e-9 edge_b 5e-9 fall_b 7e-9 stop 8e-9 load 0}
+        set timing {}
+        foreach {name time} {edge_a 0 fall_a 2e-9 edge_b 4e-9 fall_b 6e-9 stop 7e-9} {
+            lappend timing $name [expr {$start + $time}]
+        }
+        return [dict replace $timing load 0]
     }
     set ramp [ramp $clock_slew]
     set phase [expr {max(2e-9, 1e-9 + 2 * $ramp)}]
-    set edge_a [expr {1e-9 + $ramp}]
+    set edge_a [expr {$start + $ramp}]
     set edge_b [expr {$edge_a + 2 * $phase}]
     dict create edge_a $edge_a fall_a [expr {$edge_a + $phase}] edge_b $edge_b \
         fall_b [expr {$edge_b + $phase}] stop [expr {$edge_b + $phase - $ramp / 2 - 0.1e-9}] \
@@ -492,7 +498,7 @@ proc energy::capture_deck {cell ports netlists header vdd corner kind sense offs
         set events {}
         set port_slew $slew
         if {$port eq "RESET_B" && $energy::settle} {
-            set events [list [expr {$edge_a / 2}] 1]
+            set events [list [expr {$edge_a / 4}] 1]
             set first 0
         }
         switch -- $port {
@@ -556,7 +562,10 @@ proc energy::capture_try {search offset} {
 
 # Bisect a setup or hold time to the resolution on a 10% clock-to-Q
 # push-out, between an offset at which the flop takes the wrong level and a
-# generous one at which it captures.
+# generous one at which it captures. Where the first wrong offset still
+# captures, the bracket widens, four times at most. A flop that cannot be
+# bracketed raises an error with the code ENERGY CAPTURE, which a study may
+# record as a miss.
 proc energy::capture_search {kind cell ports netlists header vdd corner sense slew folder {clock_slew ""}} {
     set ::energy::trials 0
     if {$clock_slew eq ""} {
@@ -574,13 +583,21 @@ proc energy::capture_search {kind cell ports netlists header vdd corner sense sl
     }
     set reference [capture_try $search $generous]
     if {$reference eq ""} {
-        error "$kind $sense: Q misses the edge with D [format %.0f [expr {$generous * 1e12}]] ps\
-            [expr {$kind eq "setup" ? "before" : "after"}] it"
+        return -code error -errorcode {ENERGY CAPTURE} "$kind $sense: Q misses the edge with D\
+            [format %.0f [expr {$generous * 1e12}]] ps [expr {$kind eq "setup" ? "before" : "after"}] it"
     }
     set limit [expr {(1 + $energy::pushout) * $reference}]
-    set late [capture_try $search $wrong]
-    if {$late ne "" && $late <= $limit} {
-        error "$kind $sense: Q takes the captured level with D [format %.0f [expr {$wrong * 1e12}]] ps from the edge"
+    set widenings 0
+    while 1 {
+        set late [capture_try $search $wrong]
+        if {$late eq "" || $late > $limit} {
+            break
+        }
+        if {[incr widenings] > 4} {
+            return -code error -errorcode {ENERGY CAPTURE} \
+                "$kind $sense: Q takes the captured level with D [format %.0f [expr {$wrong * 1e12}]] ps from the edge"
+        }
+        set wrong [expr {2 * $wrong}]
     }
     set low $wrong
     set high $generous

@@ -124,7 +124,11 @@ proc study::measure {circuit corner folder netlists} {
     if {"DE" in $ports} {
         lappend modes delow delow_static
     }
-    set figures [energy::measure $circuit $netlists $corner $folder -modes $modes -setup 1 -hold 1 -settle 1]
+    try {
+        set figures [energy::measure $circuit $netlists $corner $folder -modes $modes -setup 1 -hold 1 -settle 1]
+    } trap {ENERGY CAPTURE} message {
+        return [list miss $message]
+    }
     dict set figures transistors [transistors [lindex $netlists 0]]
     return $figures
 }
@@ -334,8 +338,13 @@ proc study::slow {circuit condition folder netlists} {
     set energy::settle 1
     set result [dict create]
     foreach sense {rise fall} {
-        dict set result hold_$sense [expr {1e12 * [energy::hold_search $circuit $ports $netlists $header $vdd \
-            $condition $sense $energy::slew $folder $study::slow_clock]}]
+        try {
+            dict set result hold_$sense [expr {1e12 * [energy::hold_search $circuit $ports $netlists $header $vdd \
+                $condition $sense $energy::slew $folder $study::slow_clock]}]
+        } trap {ENERGY CAPTURE} message {
+            dict set result hold_$sense fail
+            dict set result hold_${sense}_miss $message
+        }
     }
     set miss [run_sequence $circuit $ports $netlists $header $vdd $condition race [race_sequence $ports] $folder]
     dict set result race [expr {$miss eq "" ? "pass" : "fail"}]
@@ -589,7 +598,12 @@ proc study::verdict {function slow twin_slow least_margin} {
         foreach sense {rise fall} {
             set ours [dict get $figures hold_$sense]
             set theirs [dict get $twin_slow $condition hold_$sense]
-            if {$ours > $theirs} {
+            if {$theirs eq "fail"} {
+                error "the kit twin has no hold of D at $condition to compare with"
+            }
+            if {$ours eq "fail"} {
+                lappend reasons "with a 1.5 ns clock at $condition, [dict get $figures hold_${sense}_miss]"
+            } elseif {$ours > $theirs} {
                 lappend reasons [format "hold of D %s %.0f ps at %s with a 1.5 ns clock, the kit twin's %.0f ps" \
                     [expr {$sense eq "rise" ? "rising" : "falling"}] $ours $condition $theirs]
             }
@@ -645,8 +659,9 @@ proc study::read_slow {path} {
         }
     }
     foreach name {hold_rise hold_fall} {
-        if {![string is double -strict [dict get $result $name]]} {
-            error "$path: $name is not a number"
+        set value [dict get $result $name]
+        if {$value eq "fail" ? ![dict exists $result ${name}_miss] : ![string is double -strict $value]} {
+            error "$path: $name is neither a number nor a failure with its miss"
         }
     }
     if {[dict get $result race] ni {pass fail}} {
@@ -892,8 +907,11 @@ proc study::report {data command commit} {
     foreach circuit [concat [dict keys $study::candidates] [dict values $study::twins]] {
         foreach condition [conditions ff] {
             set slow [dict get $data slow $circuit $condition]
-            lappend rows [list [energy::short $circuit] $condition [format %.0f [dict get $slow hold_rise]] \
-                [format %.0f [dict get $slow hold_fall]] [dict get $slow race]]
+            set holds [lmap sense {rise fall} {
+                set hold [dict get $slow hold_$sense]
+                expr {$hold eq "fail" ? "fail" : [format %.0f $hold]}
+            }]
+            lappend rows [list [energy::short $circuit] $condition {*}$holds [dict get $slow race]]
         }
     }
     lappend text [energy::table {circuit condition {hold D rising ps} {hold D falling ps} race-through} $rows] ""
@@ -981,8 +999,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     }
                     slow {
                         set result [study::slow $circuit $corner $folder $netlists]
-                        puts [format "hold_rise = %.4f\nhold_fall = %.4f\nrace = %s" [dict get $result hold_rise] \
-                            [dict get $result hold_fall] [dict get $result race]]
+                        foreach sense {rise fall} {
+                            set hold [dict get $result hold_$sense]
+                            puts "hold_$sense = [expr {$hold eq "fail" ? $hold : [format %.4f $hold]}]"
+                            if {$hold eq "fail"} {
+                                puts "hold_${sense}_miss = [dict get $result hold_${sense}_miss]"
+                            }
+                        }
+                        puts "race = [dict get $result race]"
                         if {[dict get $result race_miss] ne ""} {
                             puts "miss = [dict get $result race_miss]"
                         }

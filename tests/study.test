@@ -112,7 +112,7 @@ test study-2.6 {function and slow-clock results, good and garbled} -body {
         [catch {study::read_function [file join $cases study_function_garbled.txt]}] \
         [catch {study::read_slow [file join $cases study_slow_norace.txt]} message] $message \
         [catch {study::read_slow [file join $cases study_slow_garbled.txt]} message] $message
-} -match glob -result {{pass {}} 1 {*names no miss} 1 1 {*no race line} 1 {*hold_fall is not a number}}
+} -match glob -result {{pass {}} 1 {*names no miss} 1 1 {*no race line} 1 {*hold_fall is neither a number nor a failure with its miss}}
 
 # sample margins from measures
 
@@ -266,6 +266,12 @@ test study-5.5 {a hold longer than the twin's or a race-through rejects} -body {
         [lindex [study::verdict {} {ff_n40C_1v95 {hold_rise 100 hold_fall 100 race pass race_miss {}}} $twin ""] 0] \
         [lindex [study::verdict {} {ff_n40C_1v95 {hold_rise 90 hold_fall 90 race fail race_miss {Q moved}}} $twin ""] 0]
 } -result {0 1 0}
+
+test study-5.10 {a failed hold search rejects, and a twin without a hold fails the verdict} -body {
+    set twin {ff_n40C_1v95 {hold_rise 100 hold_fall 100 race pass race_miss {}}}
+    set ours {ff_n40C_1v95 {hold_rise fail hold_rise_miss {Q misses the edge} hold_fall 90 race pass race_miss {}}}
+    list [study::verdict {} $ours $twin ""] [catch {study::verdict {} $twin $ours ""} message] $message
+} -result {{0 {{with a 1.5 ns clock at ff_n40C_1v95, Q misses the edge}}} 1 {the kit twin has no hold of D at ff_n40C_1v95 to compare with}}
 
 test study-5.6 {the enable choice goes to the least DE low ratio} -body {
     set data [synthetic]
