@@ -533,19 +533,22 @@ proc energy::capture_deck {cell ports netlists header vdd corner kind sense offs
         @MEASURES@ [join $measures \n]] [slurp $energy::template]
 }
 
-# clock to Q of one trial, or "" where Q did not take the captured level
+# Clock to Q of one trial, or "" where Q did not take the captured level. A
+# Q that is not at the old level when CLK reaches 50% is an ENERGY CAPTURE
+# error, like a search that cannot be bracketed.
 proc energy::capture_trial {values captured vdd} {
     set old [expr {1 - $captured}]
     set before [dict get $values q_before]
     if {$old ? $before < 0.9 * $vdd : $before > 0.1 * $vdd} {
-        error "Q is [format %.3f $before] V before the test edge where $old is expected"
+        return -code error -errorcode {ENERGY CAPTURE} \
+            "Q is [format %.3f $before] V when CLK reaches 50% at the test edge, where $old is expected"
     }
     set after [dict get $values q_after]
     if {$old ? $after > 0.1 * $vdd : $after < 0.9 * $vdd} {
         return ""
     }
     if {![dict exists $values q_time]} {
-        error "Q took the new level but crossed no 50% point after the edge"
+        return -code error -errorcode {ENERGY CAPTURE} "Q took the new level but crossed no 50% point after the edge"
     }
     dict get $values q_time
 }

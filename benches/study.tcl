@@ -583,17 +583,25 @@ proc study::margins_hold {least_margin} {
     expr {$least_margin eq "" || $least_margin > 0}
 }
 
-# verdict on one candidate: {kept reasons}
+# verdict on one candidate: {kept reasons}, one reason for each kind of miss
 proc study::verdict {function slow twin_slow least_margin} {
     set reasons {}
+    set misses {}
     foreach {condition result} $function {
         if {[lindex $result 0] ne "pass"} {
-            lappend reasons "function at $condition: [lindex $result 1]"
+            lappend misses "$condition: [lindex $result 1]"
         }
     }
+    if {[llength $misses]} {
+        lappend reasons "misses its function at [llength $misses] of [expr {[llength $function] / 2}]\
+            conditions, first at [lindex $misses 0]"
+    }
+    set races {}
+    set failures {}
+    set longer {}
     foreach {condition figures} $slow {
         if {[dict get $figures race] ne "pass"} {
-            lappend reasons "race-through at $condition: [dict get $figures race_miss]"
+            lappend races "$condition: [dict get $figures race_miss]"
         }
         foreach sense {rise fall} {
             set ours [dict get $figures hold_$sense]
@@ -602,12 +610,27 @@ proc study::verdict {function slow twin_slow least_margin} {
                 error "the kit twin has no hold of D at $condition to compare with"
             }
             if {$ours eq "fail"} {
-                lappend reasons "with a 1.5 ns clock at $condition, [dict get $figures hold_${sense}_miss]"
+                lappend failures "$condition: [dict get $figures hold_${sense}_miss]"
             } elseif {$ours > $theirs} {
-                lappend reasons [format "hold of D %s %.0f ps at %s with a 1.5 ns clock, the kit twin's %.0f ps" \
-                    [expr {$sense eq "rise" ? "rising" : "falling"}] $ours $condition $theirs]
+                lappend longer [list [expr {$ours - $theirs}] $ours $theirs $condition \
+                    [expr {$sense eq "rise" ? "rising" : "falling"}]]
             }
         }
+    }
+    set count [expr {[llength $slow] / 2}]
+    if {[llength $races]} {
+        lappend reasons "races through with a 1.5 ns clock at [llength $races] of $count ff conditions,\
+            first at [lindex $races 0]"
+    }
+    if {[llength $failures]} {
+        lappend reasons "has no hold with a 1.5 ns clock in [llength $failures] of [expr {2 * $count}] searches\
+            at ff, first at [lindex $failures 0]"
+    }
+    if {[llength $longer]} {
+        lassign [lindex [lsort -real -decreasing -index 0 $longer] 0] excess ours theirs condition sense
+        lappend reasons [format "holds longer than the kit twin with a 1.5 ns clock in %d of %d searches at ff,\
+            worst with D %s at %s, %.0f ps against %.0f ps" [llength $longer] [expr {2 * $count}] $sense \
+            $condition $ours $theirs]
     }
     if {![margins_hold $least_margin]} {
         lappend reasons [format "least margin %.3g" $least_margin]
@@ -869,7 +892,7 @@ proc study::report {data command commit} {
             }
             set twin [expr {[dict exists $study::candidates $circuit] ? [twin $circuit] : $circuit}]
             set theirs [dict get $data energy $twin $corner]
-            set row [list [energy::short $circuit] [dict get $figures transistors] [dict get $figures sites]]
+            set row [list [energy::short $circuit] [format %.0f [dict get $figures transistors]] [dict get $figures sites]]
             lappend row [format %.1f [dict get $figures total]] \
                 [format %.2f [expr {[dict get $figures total] / [dict get $theirs total]}]] \
                 [format %.1f [dict get $figures activity]] [format %.1f [dict get $figures toggling]] \
@@ -934,8 +957,8 @@ proc study::report {data command commit} {
     set rows {}
     dict for {circuit verdict} $verdicts {
         lassign $verdict kept reasons
-        lappend rows [list $circuit [expr {$kept ? "kept" : "rejected"}] \
-            [expr {[llength $reasons] ? [join $reasons "; "] : "-"}]]
+        set word [expr {$circuit eq $study::present ? "present circuit" : $kept ? "kept" : "rejected"}]
+        lappend rows [list $circuit $word [expr {[llength $reasons] ? [join $reasons "; "] : "-"}]]
     }
     lappend text [energy::table {candidate verdict reasons} $rows] ""
     dict for {kind choice} $choices {

@@ -59,7 +59,7 @@ Findings of the first review
      - A ratioed or contended write that fails in 1% of instances still passes all of 30 mismatch samples about three times in four.
      - wrong result
      - A contended node is judged by a margin whose mean less 4.5 sigma over 30 fixed-seed samples must stay above zero.
-     - Not built yet. The topology study comes in step 4, as ``study:topology``. The second review below widens its corners.
+     - The topology study (``make study``, benches/study.tcl) judges every ratioed or charge-shared node of its candidates by the mean less 4.5 sigma of 30 fixed-seed mismatch samples, one instance each in a single deck, at ss, ff, sf and fs at the supply and temperature extremes. Tests study-1.1 to study-1.7 of tests/study.test hold the statistic and the pick of the least margin, and study-3.3 and study-3.4 run the two margin decks on toys whose margins follow by hand. The document Topology study gives the margins.
    * - R10
      - With dfbbp_1 among the abutment partners, 13 cells give more than the 500 junctions that sign-off lays.
      - wrong result at growth
@@ -164,4 +164,4 @@ The same run measures each current a second way, from the time the device takes 
      - Judging ratioed nodes only at ss and ff misses the worst ratio of N to P strength, which comes from global skew at sf and fs. For example, a write ratio of 1.5 with a sigma of 0.10 keeps a margin of 0.50 less 0.45, or +0.05, at ss and ff. With the nfet 15% weaker and the pfet 15% stronger the ratio falls to 1.11 and the margin to -0.34.
      - wrong result
      - The margin, the mean less 4.5 sigma over 30 fixed-seed mismatch samples, is taken at ss, ff, sf and fs, each at the supply and temperature extremes. A topology is kept only if it passes at all of them.
-     - The topology study is not built yet and stands as ``study:skew-corners``. ibrel_edfrtp_1 has no ratioed write, because each of its storage nodes is written through a transmission gate while its feedback device is clocked off, so the case does not apply to it.
+     - The topology study takes its margins at ss, ff, sf and fs, each at 1.60 V and 1.95 V and at -40 C and 100 C, and keeps a candidate only where every margin stays above zero. ibrel_edfrtp_1 has no ratioed write, because each of its storage nodes is written through a transmission gate while its feedback device is clocked off, so the case does not apply to it.

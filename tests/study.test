@@ -271,7 +271,21 @@ test study-5.10 {a failed hold search rejects, and a twin without a hold fails t
     set twin {ff_n40C_1v95 {hold_rise 100 hold_fall 100 race pass race_miss {}}}
     set ours {ff_n40C_1v95 {hold_rise fail hold_rise_miss {Q misses the edge} hold_fall 90 race pass race_miss {}}}
     list [study::verdict {} $ours $twin ""] [catch {study::verdict {} $twin $ours ""} message] $message
-} -result {{0 {{with a 1.5 ns clock at ff_n40C_1v95, Q misses the edge}}} 1 {the kit twin has no hold of D at ff_n40C_1v95 to compare with}}
+} -result {{0 {{has no hold with a 1.5 ns clock in 1 of 2 searches at ff, first at ff_n40C_1v95: Q misses the edge}}} 1 {the kit twin has no hold of D at ff_n40C_1v95 to compare with}}
+
+test study-5.11 {the worst of two longer holds is named, in both orders} -body {
+    set twin {ff_n40C_1v95 {hold_rise 100 hold_fall 100 race pass race_miss {}}
+        ff_100C_1v60 {hold_rise 100 hold_fall 100 race pass race_miss {}}}
+    set first {ff_n40C_1v95 {hold_rise 130 hold_fall 90 race pass race_miss {}}
+        ff_100C_1v60 {hold_rise 90 hold_fall 150 race pass race_miss {}}}
+    set second {ff_n40C_1v95 {hold_rise 150 hold_fall 90 race pass race_miss {}}
+        ff_100C_1v60 {hold_rise 90 hold_fall 130 race pass race_miss {}}}
+    list [lindex [study::verdict {} $first $twin ""] 1] [lindex [study::verdict {} $second $twin ""] 1]
+} -result {{{holds longer than the kit twin with a 1.5 ns clock in 2 of 4 searches at ff, worst with D falling at ff_100C_1v60, 150 ps against 100 ps}} {{holds longer than the kit twin with a 1.5 ns clock in 2 of 4 searches at ff, worst with D rising at ff_n40C_1v95, 150 ps against 100 ps}}}
+
+test study-5.12 {function misses are counted and the first is named} -body {
+    study::verdict {tt_025C_1v80 {pass {}} ss_100C_1v60 {fail {Q is wrong}} ff_100C_1v95 {fail {Q_N is wrong}}} {} {} ""
+} -result {0 {{misses its function at 2 of 3 conditions, first at ss_100C_1v60: Q is wrong}}}
 
 test study-5.6 {the enable choice goes to the least DE low ratio} -body {
     set data [synthetic]

@@ -31,6 +31,8 @@ The other cells of the plan follow in later releases.
 
 The energy bench runs every cell and the kit cells it replaces on the netlists that `signoff extract` writes, at tt_025C_1v80 and ss_100C_1v60, one job per circuit and corner. `make energy` writes its report to build/energy/energy.rst, and `make energy-report` copies it to doc/, where the document Energy and timing against the kit keeps the last one with the commit it was made on. Sign-off runs the same bench for the ratios of total clock energy, which the specification wants below 1.0 against every kit twin.
 
+The topology study (`make study`) benches the candidate circuits of the low clock energy flop and of a clock-stopping enable flop on their schematic netlists, beside the kit twins' netlists from the kit's SPICE. It is not part of `make test`, which runs only its tests. Its tables go to build/study/study.rst, `make study-report` copies them to doc/, and the document Topology study gives the choices that the next cells are drawn on.
+
 The block is a small design in which the cells are placed and routed among kit cells by OpenROAD, so that sign-off's routed check can judge them in a real layout. The block and its document, Routed block, are in block/.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet. SIGNOFF FAIL and SIGNOFF ERROR fail the run.
@@ -57,7 +59,7 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 
 | folder | holds |
 |---|---|
-| xschem/ | schematics, one per cell, and the project xschemrc |
+| xschem/ | schematics, one per cell, the project xschemrc, and under study/ the topology study candidates as gate lists with their drawn schematics |
 | layout/ | Magic Tcl drawing scripts, one per cell, with shared procedures in layout/lib/ |
 | rules/ | the rule table and the kit edge measurements |
 | lef/, lib/, verilog/ | committed views, rebuilt on every run and held equal to the committed copy |
