@@ -180,7 +180,8 @@ proc energy::waveform {pin mode} {
         RESET_B {
             # With settle set, a reset pulse before the first edge gives
             # every circuit a known state, which a conditionally clocked
-            # flop needs. Capture trials release it a quarter of the way to edge A.
+            # flop needs. Capture trials release it a quarter of the way to
+            # edge A.
             return [expr {$energy::settle ? {0 {1e-9 1}} : {1 {}}}]
         }
         SET_B {
@@ -474,10 +475,11 @@ proc energy::capture_timing {kind clock_slew} {
 }
 
 # Deck for one capture trial: edge A stores the old level and edge B the
-# captured one. The run goes on 0.1 ns past the last sample, because ngspice
-# may stop just short of its stop time and then has no value there. In a setup trial D takes the captured level OFFSET before
+# captured one. In a setup trial D takes the captured level OFFSET before
 # edge B; in a hold trial D holds it from the low phase and leaves it OFFSET
-# after edge B. The sense is that of D's change around edge B.
+# after edge B. The sense is that of D's change around edge B. The run goes
+# on 0.1 ns past the last sample, because ngspice may stop just short of its
+# stop time and then has no value there.
 proc energy::capture_deck {cell ports netlists header vdd corner kind sense offset slew {clock_slew ""}} {
     if {$kind ni {setup hold}} {
         error "capture kind $kind is not setup or hold"
