@@ -273,7 +273,7 @@ proc liberty_hold {} {
     return $hold
 }
 
-test energy-5.6 {hold of D rising and falling within 35% of the kit Liberty} -body {
+test energy-5.9 {hold of D rising and falling within 35% of the kit Liberty} -body {
     set netlist [kit_netlist]
     set ports [energy::ports $kit_cell [list $netlist]]
     set liberty [liberty_hold]
@@ -287,11 +287,11 @@ test energy-5.6 {hold of D rising and falling within 35% of the kit Liberty} -bo
     set result
 } -result {1 1}
 
-test energy-5.7 {the Liberty reader finds the two hold senses apart} -body {
+test energy-5.10 {the Liberty reader finds the two hold senses apart} -body {
     dict map {sense value} [liberty_hold] {format %.1f $value}
 } -result {rise -100.5 fall -166.5}
 
-test energy-5.8 {a hold trial stretches its phases to a slow clock and keeps Q settled before the fall} -body {
+test energy-5.11 {a hold trial stretches its phases to a slow clock and keeps Q settled before the fall} -body {
     set fast [energy::capture_timing hold 0.01e-9]
     set slow [energy::capture_timing hold 1.5e-9]
     list [format %.3f [expr {[dict get $fast fall_b] - [dict get $fast edge_b]}] ] \
