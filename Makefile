@@ -20,7 +20,7 @@ LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
 all: netlists layout lef
 
-netlists: $(NETLISTS) $(STUDY_NETLISTS)
+netlists: $(NETLISTS)
 layout: $(GDS)
 lef: $(LEFS)
 
@@ -49,6 +49,8 @@ xschem/study/%.sch: xschem/study/%.tcl xschem/study/draw.tcl
 
 build/netlist/study/%.spice: xschem/study/%.sch xschem/xschemrc
 	$(xschem_netlist)
+
+netlists: $(STUDY_NETLISTS)
 
 # One Magic session draws the cell and writes its GDS and LEF.
 build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
