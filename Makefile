@@ -110,7 +110,7 @@ energy: $(ENERGY_FIGURES) $(KITONLY:%=build/kitonly/%.spice)
 # kit's SPICE. It is not part of make test, only its tests are.
 KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 STUDY_CIRCUITS := $(shell tclsh benches/study.tcl list circuits)
-STUDY_CORNERS := tt_025C_1v80 ss_100C_1v60
+STUDY_CORNERS := $(shell tclsh benches/study.tcl list corners)
 STUDY_CONDITIONS := $(shell tclsh benches/study.tcl list conditions)
 STUDY_SLOW := $(shell tclsh benches/study.tcl list slow)
 STUDY_MARGINS := $(shell tclsh benches/study.tcl list margins)

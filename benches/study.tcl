@@ -972,6 +972,9 @@ proc study::listing {what} {
         circuits {
             return [concat [dict keys $study::candidates] [lsort -unique [dict values $study::twins]]]
         }
+        corners {
+            return $study::energy_corners
+        }
         conditions {
             return [conditions]
         }
