@@ -411,12 +411,11 @@ proc study::margin_deck {circuit node condition netlist} {
     set names {}
     set control {}
     for {set k 1} {$k <= $samples} {incr k} {
-        set pins [lmap port $ports {expr {$port in {VGND VNB} ? 0 : $port in {VPWR VPB} ? "vpwr" : "[energy::node $port]_$k"}}]
-        foreach port $ports {
-            if {$port in $energy::inputs} {
-                set pins [lreplace $pins [lsearch $ports $port] [lsearch $ports $port] [energy::node $port]]
-            }
-        }
+        # inputs are shared, outputs are each instance's own
+        set pins [lmap port $ports {
+            expr {$port in {VGND VNB} ? 0 : $port in {VPWR VPB} ? "vpwr"
+                : $port in $energy::inputs ? [energy::node $port] : "[energy::node $port]_$k"}
+        }]
         lappend lines "x$k $pins [lmap node $open {format %s_%d $node $k}] ${circuit}_open"
         foreach port {Q Q_N} {
             if {$port in $ports} {
