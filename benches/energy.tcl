@@ -309,21 +309,23 @@ proc energy::energy_deck {cell ports netlists header vdd corner mode slew load} 
             lappend measures ".meas tran tcq_$sense trig at=[number $edge] targ v(q) val='vdd/2' $sense=1 td=[number $edge]"
         }
     }
-    set nodes {}
-    foreach port $ports {
-        lappend nodes [expr {$port in {VGND VNB} ? 0 : [node $port]}]
-    }
-    set deck [string map [list \
-        @CELL@ $cell @MODE@ $mode @CORNER@ $corner @HEADER@ $header \
-        @NETLISTS@ [join [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] \n] \
-        @SLEW@ [number $slew] @LOAD@ [number $load] \
-        @SOURCES@ [join $sources \n] @NODES@ $nodes \
-        @STEP@ 1e-12 @STOP@ [number $stop] @MAXSTEP@ 1e-10 \
-        @MEASURES@ [join $measures \n]] [slurp $energy::template]]
+    set deck [deck $cell $ports $netlists $header $corner $mode $slew $load $sources $stop 1e-10 $measures]
     set facts [dict create mode $mode vdd $vdd spans $spans edges $edges expected $expected \
         outputs [lsearch -all -inline -regexp $ports {^Q(_N)?$}] cycles [expr {$last_cycle - $first_cycle}] \
         seconds [expr {$to - $from}] load $load]
     list $deck $facts
+}
+
+# the deck template filled for one run of a cell
+proc energy::deck {cell ports netlists header corner title slew load sources stop maxstep measures} {
+    set nodes [lmap port $ports {expr {$port in {VGND VNB} ? 0 : [node $port]}}]
+    string map [list \
+        @CELL@ $cell @MODE@ $title @CORNER@ $corner @HEADER@ $header \
+        @NETLISTS@ [join [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] \n] \
+        @SLEW@ [number $slew] @LOAD@ [number $load] \
+        @SOURCES@ [join $sources \n] @NODES@ $nodes \
+        @STEP@ 1e-12 @STOP@ [number $stop] @MAXSTEP@ $maxstep \
+        @MEASURES@ [join $measures \n]] [slurp $energy::template]
 }
 
 # run ngspice in a folder of its own, one thread
@@ -525,14 +527,8 @@ proc energy::capture_deck {cell ports netlists header vdd corner kind sense offs
         ".meas tran q_before find v(q) at=[number $edge_b]" \
         ".meas tran q_after find v(q) at=[number $stop]" \
         ".meas tran q_time trig at=[number $edge_b] targ v(q) val='vdd/2' $change=1 td=[number $edge_b]"]
-    set nodes [lmap port $ports {expr {$port in {VGND VNB} ? 0 : [node $port]}}]
-    string map [list \
-        @CELL@ $cell @MODE@ "$kind $sense [number $offset]" @CORNER@ $corner @HEADER@ $header \
-        @NETLISTS@ [join [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] \n] \
-        @SLEW@ [number $slew] @LOAD@ [number $energy::load] \
-        @SOURCES@ [join $sources \n] @NODES@ $nodes \
-        @STEP@ 1e-12 @STOP@ [number [expr {$stop + 0.1e-9}]] @MAXSTEP@ 1e-11 \
-        @MEASURES@ [join $measures \n]] [slurp $energy::template]
+    deck $cell $ports $netlists $header $corner "$kind $sense [number $offset]" $slew $energy::load \
+        $sources [expr {$stop + 0.1e-9}] 1e-11 $measures
 }
 
 # Clock to Q of one trial, or "" where Q did not take the captured level. A

@@ -261,14 +261,8 @@ proc study::sequence_deck {circuit ports netlists header vdd corner title sequen
             lappend measures ".meas tran qn_$k find v(q_n) at=[energy::number $time]"
         }
     }
-    set nodes [lmap port $ports {expr {$port in {VGND VNB} ? 0 : [energy::node $port]}}]
-    set deck [string map [list \
-        @CELL@ $circuit @MODE@ $title @CORNER@ $corner @HEADER@ $header \
-        @NETLISTS@ [join [lmap netlist $netlists {format ".include %s" [file normalize $netlist]}] \n] \
-        @SLEW@ [energy::number $energy::slew] @LOAD@ [energy::number $energy::load] \
-        @SOURCES@ [join $sources \n] @NODES@ $nodes \
-        @STEP@ 1e-12 @STOP@ [energy::number $stop] @MAXSTEP@ 1e-10 \
-        @MEASURES@ [join $measures \n]] [energy::slurp $energy::template]]
+    set deck [energy::deck $circuit $ports $netlists $header $corner $title $energy::slew $energy::load \
+        $sources $stop 1e-10 $measures]
     list $deck $expected
 }
 
