@@ -96,6 +96,14 @@ proc energy::header {name} {
     join $lines \n
 }
 
+# the supply that a model header or deck sets
+proc energy::supply {header} {
+    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $header - vdd] || ![string is double -strict $vdd]} {
+        error "the model header has no .param vdd"
+    }
+    return $vdd
+}
+
 # ports of a subcircuit in the given netlists, continuation lines joined
 proc energy::ports {cell netlists} {
     foreach netlist $netlists {
@@ -631,9 +639,7 @@ proc energy::measure {cell netlists corner folder args} {
     if {$header eq ""} {
         set header [header $corner]
     }
-    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $header - vdd] || ![string is double -strict $vdd]} {
-        error "the model header has no .param vdd"
-    }
+    set vdd [supply $header]
     set ports [ports $cell $netlists]
     set modes [dict get $options -modes]
     if {$modes eq ""} {

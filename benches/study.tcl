@@ -300,7 +300,7 @@ proc study::run_sequence {circuit ports netlists header vdd corner title sequenc
 # a simulator failure is an error.
 proc study::function {circuit condition folder netlists} {
     set header [energy::header $condition]
-    regexp -line {^\.param\s+vdd\s*=\s*(\S+)} $header - vdd
+    set vdd [energy::supply $header]
     set ports [energy::ports $circuit $netlists]
     set energy::settle 1
     set modes [expr {"DE" in $ports ? {dtog delow} : {dtog}}]
@@ -327,7 +327,7 @@ proc study::function {circuit condition folder netlists} {
 # hold of D with the slow clock, and the race-through sequence
 proc study::slow {circuit condition folder netlists} {
     set header [energy::header $condition]
-    regexp -line {^\.param\s+vdd\s*=\s*(\S+)} $header - vdd
+    set vdd [energy::supply $header]
     set ports [energy::ports $circuit $netlists]
     set energy::settle 1
     set result [dict create]
@@ -372,7 +372,7 @@ proc study::margin_deck {circuit node condition netlist} {
     variable samples
     set definition [dict get $study::nodes $circuit $node]
     set header [mismatch_header $condition]
-    regexp -line {^\.param\s+vdd\s*=\s*(\S+)} $header - vdd
+    set vdd [energy::supply $header]
     set ports [energy::ports $circuit [list $netlist]]
     set open [dict get $definition open]
     set lines [list "* margin of $circuit node $node at $condition, $samples samples" $header \
@@ -502,7 +502,7 @@ proc study::margin {circuit node condition folder netlist} {
     lassign [margin_deck $circuit $node $condition $netlist] deck names
     set output [energy::ngspice $folder ${node}_$condition $deck]
     set glitch [expr {[dict exists $definition glitch] ? [dict get $definition glitch] : ""}]
-    regexp -line {^\.param\s+vdd\s*=\s*(\S+)} $deck - vdd
+    set vdd [energy::supply $deck]
     set values [energy::measures $output $names [lsearch -all -inline $names trip_*]]
     sample_margins $values $names [dict get $definition kind] $glitch $vdd
 }

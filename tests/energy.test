@@ -299,4 +299,10 @@ test energy-5.11 {a hold trial stretches its phases to a slow clock and keeps Q 
         [expr {[dict get $slow stop] < [dict get $slow fall_b] - [energy::ramp 1.5e-9] / 2}]
 } -result {0.000 6.000 1}
 
+test energy-5.12 {the supply of a header, and a header without it or with a garbled one} -body {
+    list [energy::supply ".temp 25\n.param vdd=1.6"] \
+        [catch {energy::supply ".temp 25"} message] $message \
+        [catch {energy::supply ".param vdd=1.6V"}]
+} -result {1.6 1 {the model header has no .param vdd} 1}
+
 cleanupTests
