@@ -48,60 +48,13 @@ set supplies {
     VNB {pwell GROUND}
 }
 
-# one MACRO of a LEF: name, size and pins
-proc read_lef {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    set stream [open $path]
-    set lines [split [read $stream] \n]
-    close $stream
+source [file join [file dirname [file dirname [file normalize [info script]]]] rules lef.tcl]
 
-    set cell ""
-    set pin ""
-    set pins [dict create]
-    set size {}
-    set number {[0-9]+(?:\.[0-9]+)?}
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^MACRO\s+(\S+)$} $line - name]} {
-            if {$cell ne ""} {
-                fail "$path holds more than one MACRO"
-            }
-            set cell $name
-        } elseif {[regexp {^SIZE\s} $line]} {
-            if {![regexp "^SIZE\\s+($number)\\s+BY\\s+($number)\\s*;\$" $line - width height]} {
-                fail "$path: garbled line '$line'"
-            }
-            set size [list $width $height]
-        } elseif {[regexp {^PIN\s+(\S+)$} $line - name]} {
-            set pin $name
-            dict set pins $pin {}
-        } elseif {$pin ne "" && [regexp {^(DIRECTION|USE)\s} $line]} {
-            if {![regexp {^(DIRECTION|USE)\s+(\S+)\s*;$} $line - key value]} {
-                fail "$path: garbled line '$line'"
-            }
-            dict set pins $pin $key $value
-        } elseif {$pin ne "" && [regexp "^END\\s+$pin\$" $line]} {
-            set pin ""
-        }
+proc read_lef {path} {
+    if {[catch {::ibrel::lef::read $path} result]} {
+        fail $result
     }
-    if {$cell eq ""} {
-        fail "$path has no MACRO"
-    }
-    if {$size eq ""} {
-        fail "$path: $cell has no SIZE"
-    }
-    if {[dict size $pins] == 0} {
-        fail "$path: $cell has no PIN"
-    }
-    dict for {name values} $pins {
-        foreach key {DIRECTION USE} {
-            if {![dict exists $values $key]} {
-                fail "$path: pin $name of $cell has no $key"
-            }
-        }
-    }
+    lassign $result cell size site pins
     list $cell $size $pins
 }
 

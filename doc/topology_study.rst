@@ -6,7 +6,7 @@ The study chooses the circuit of ibrel_dfbbp_lc_1, the low clock energy drop-in 
 Candidates
 ----------
 
-Each candidate is a gate list under xschem/study/, from which xschem/study/draw.tcl draws the schematic with every gate pull-up over pull-down, and ``make`` netlists it like the cells. Every lc candidate has SET_B and RESET_B with the kit's set dominance (Q = 1 and Q_N = 0 with both low), and every enable candidate has DE and RESET_B.
+Each candidate is a gate list under xschem/study/, from which xschem/draw.tcl draws the schematic with every gate pull-up over pull-down, and ``make`` netlists it like the cells. Every lc candidate has SET_B and RESET_B with the kit's set dominance (Q = 1 and Q_N = 0 with both low), and every enable candidate has DE and RESET_B.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ set tt tt_025C_1v80
 
 source [file join $root tests helpers.tcl]
 source [file join $root benches study.tcl]
-source [file join $root xschem study draw.tcl]
+source [file join $root xschem draw.tcl]
 
 # summary figures of one circuit at one corner
 proc figures {total toggling {transistors 36} {disabled ""}} {

@@ -1,0 +1,18 @@
+VERSION 5.7 ;
+MACRO cell_29
+  CLASS CORE ;
+  FOREIGN cell_29 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 13.340 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER li1 ;
+        RECT 0.100 1.000 0.270 1.500 ;
+    END
+  END CLK
+END cell_29
+END LIBRARY

@@ -1,0 +1,40 @@
+# ibrel_edfbbp_1: rising-edge flop with data enable and asynchronous set and
+# reset, reset dominant: with SET_B and RESET_B both low Q is 0 and Q_N is 1.
+# The mux and the master's clocking are those of ibrel_edfrtp_1; SET_B acts
+# through the master's forward NAND and the slave's feedback.
+pins {CLK in D in DE in RESET_B in SET_B in VGND io VNB io VPB io VPWR io Q out Q_N out}
+
+stage "clock buffers" {
+    gate ckb {p CLK 0.64} {n CLK 0.42}
+    gate ckp {p ckb 0.64} {n ckb 0.42}
+}
+
+stage "D and DE inverters" {
+    gate den {p DE 0.42} {n DE 0.42}
+    gate dn {p D 0.42} {n D 0.42}
+}
+
+stage "enable mux" {
+    tgate dn m0 {n DE 0.36} {p den 0.42}
+    tgate sb m0 {n den 0.36} {p DE 0.42}
+}
+
+stage "master latch, open while CLK is low" {
+    tgate m0 ma {n ckb 0.36} {p ckp 0.42}
+    gate mb {par {p SET_B 0.42} {p ma 0.42}} {s {n SET_B 0.42} {n ma 0.42}}
+    gate ma {s {par {p mb 0.42} {p RESET_B 0.42}} {tap mf} {p ckb 0.42}} \
+        {s {n ckp 0.42} {n RESET_B 0.42} {n mb 0.42}}
+}
+
+stage "slave latch, open while CLK is high" {
+    tgate mb sa {n ckp 0.36} {p ckb 0.42}
+    gate sb {par {p sa 0.42} {p RESET_B 0.42}} {s {n sa 0.42} {n RESET_B 0.42}}
+    gate sa {par {p SET_B 0.42} {s {p sb 0.42} {p ckp 0.42}}} \
+        {s {n ckb 0.42} {n sb 0.42} {n SET_B 0.42}}
+}
+
+stage "outputs" {
+    gate Q {p sb 1.0} {n sb 0.65}
+    gate sq {p sb 0.42} {n sb 0.42}
+    gate Q_N {p sq 1.0} {n sq 0.65}
+}
