@@ -16,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists pictures layout lef extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio study study-report
+.PHONY: all netlists pictures layout lef probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio study study-report
 .DELETE_ON_ERROR:
 
 all: netlists layout lef pictures
@@ -122,6 +122,26 @@ $(foreach circuit,$(ENERGY_CIRCUITS),$(foreach corner,$(ENERGY_CORNERS),$(eval $
 
 energy: $(ENERGY_FIGURES) $(KITONLY:%=build/kitonly/%.spice)
 	@tclsh benches/energy.tcl report build/energy/energy.rst "make energy" $(ENERGY_FIGURES)
+
+# Short pulses, reset removal and hold under a slow clock against the kit
+# twins, one job per circuit, condition and figure, on the extracted netlists.
+PROBE_JOBS := $(shell tclsh benches/probe.tcl jobs)
+PROBE_RESULTS := $(PROBE_JOBS:%=build/probe/%.txt)
+
+define probe_job
+build/probe/$(1).txt: build/extracted/$(firstword $(subst /, ,$(1))).spice benches/probe.tcl benches/energy.tcl benches/energy_deck.sp
+	@rm -rf build/probe/$(1) && mkdir -p build/probe/$(1)
+	@tclsh benches/probe.tcl measure $(subst /, ,$(1)) build/probe/$(1) $$< > $$@.part && mv $$@.part $$@
+	@echo "probe    $(subst /, ,$(1))"
+endef
+$(foreach job,$(PROBE_JOBS),$(eval $(call probe_job,$(job))))
+
+probe: $(PROBE_RESULTS)
+	@tclsh benches/probe.tcl report build/probe/probe.rst "make probe" $(PROBE_RESULTS)
+
+# Copy the table of the last `make probe` into doc/.
+probe-report: build/probe/probe.rst
+	cp $< doc/probe_figures.rst
 
 # Topology study on schematic netlists, with the kit twins' netlists from the
 # kit's SPICE. It is not part of make test, only its tests are.

@@ -13,7 +13,7 @@ export ADDITIONAL_LEFS = $(foreach cell,$(IBREL_CELLS),$(IBREL_ROOT)/build/lef/$
 export ADDITIONAL_GDS = $(foreach cell,$(IBREL_CELLS),$(IBREL_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(IBREL_ROOT)/build/block/ibrel_stub.lib
 
-export CORE_UTILIZATION = 30
-export CORE_ASPECT_RATIO = 0.35
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 60
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.70
 export OR_SEED = 1
