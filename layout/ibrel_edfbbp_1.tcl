@@ -34,10 +34,11 @@ namespace eval ::ibrel::draw {
         o8  c Q_N  Q_N
     "
 
-    set right [place $cols]
+    set right [columns $cols]
     set sites [expr {int(ceil($right / $site - 1e-6))}]
     frame ibrel_edfbbp_1 $sites
     draw
+    join_columns
 
     enable_front
 
@@ -84,8 +85,8 @@ namespace eval ::ibrel::draw {
     m1 $x(b4) [y 4] $x(e12) [y 4]
 
     # output inverters, the wide ones contacted between their diffusions
-    set xq [expr {$x(o2) - 0.125}]
-    set xn [expr {$x(o7) - 0.125}]
+    set xq [expr {$x(o2) - 0.13}]
+    set xn [expr {$x(o7) - 0.13}]
     set xv [expr {$x(e14) + 0.2}]
     pcon $xq 1.165
     mcon $xq 1.165

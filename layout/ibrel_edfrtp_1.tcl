@@ -17,16 +17,17 @@ namespace eval ::ibrel::draw {
         e8  g RESET_B RESET_B 0.42 0.42
         e9  c -    sb
         e10 g sa   sa   0.42 0.42
-        e11 c sb   VPWR 0.36
+        e11 c sb   VPWR 0.32
         e12 c VGND =
         e13 g sb   sb   0.65 1.0
         e14 c Q    Q
     "
 
-    set right [place $cols]
+    set right [columns $cols]
     set sites [expr {int(ceil($right / $site - 1e-6))}]
     frame ibrel_edfrtp_1 $sites
     draw
+    join_columns
 
     enable_front
 
@@ -61,14 +62,15 @@ namespace eval ::ibrel::draw {
     li $x(e10) $hi $x(e10) [y 3]
     mcon $x(e10) [y 3]
     m1 $x(e3) [y 3] $x(e10) [y 3]
-    mcon $x(e11) [y 0] v
-    m1 $x(b4) [y 4] $x(e11) [y 4] $x(e11) [y 0]
+    set xv [expr {$x(e11) + 0.04}]
+    mcon $xv [y 0] v
+    m1 $x(b4) [y 4] $xv [y 4] $xv [y 0]
 
     # output inverter, contacted between the diffusions of its wide devices
-    set xq [expr {$x(e13) - 0.125}]
+    set xq [expr {$x(e13) - 0.13}]
     pcon $xq 1.165
     mcon $xq 1.165
-    m1 $x(e11) 1.165 $xq 1.165
+    m1 $xv 1.165 $xq 1.165
     spine e14
 
     # clock and reset tracks

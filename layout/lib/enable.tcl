@@ -5,7 +5,7 @@ namespace eval ::ibrel::draw {
     variable enable_columns {
         a1  c den  den
         a2  g DE   DE   0.42 0.42 0.34
-        a3  c VGND VPWR 0.34
+        a3  c VGND VPWR
         a4  g D    D    0.42 0.42
         a5  c dn   dn   0.34
         b1  g DE   den  0.36 0.42 0.34
@@ -38,11 +38,11 @@ proc ::ibrel::draw::enable_front {} {
     # DE and D inverters, enable mux; den crosses to the other halves on a poly Z
     spine a1
     mcon $x(a1) [y 0]
-    gate_pad a2 "" $lo
-    li $x(a2) $lo $x(a2) [y 4]
+    gate_pad a2 "" $lo v
+    li $x(a2) $lo $x(a2) 1.80
     mcon $x(a2) [y 1]
-    mcon $x(a2) [y 4]
-    gate_pad a4 "" $hi
+    mcon $x(a2) 1.80 v
+    gate_pad a4 "" $hi v
     li $x(a4) 1.12 $x(a4) 1.78
     spine a5
     gate_pad b1 n 0.87
@@ -56,7 +56,7 @@ proc ::ibrel::draw::enable_front {} {
     gate_pad b3 p 1.745
     li $x(b3) 1.745 $x(b3) [y 4]
     mcon $x(b3) [y 4] v
-    m1 $x(a2) [y 4] $x(b3) [y 4]
+    m1 $x(a2) 1.80 $x(a2) [y 4] $x(b3) [y 4]
     spine b2
     mcon $x(b2) [y 3]
     spine b4

@@ -59,16 +59,14 @@ proc ::ibrel::draw::pcon {x y {polydir h} {lidir v}} {
 }
 
 # Poly from the diffusion edge of a gate's n or p half to height y.
-proc ::ibrel::draw::gate_to {col side y} {
+proc ::ibrel::draw::gate_to {column side y} {
     variable x
-    variable ybase_n
-    variable ytop_p
-    set w [::ibrel::draw::gate_width $col $side]
-    if {$side eq "n"} {
-        poly $x($col) [expr {$ybase_n + $w}] $x($col) $y
-    } else {
-        poly $x($col) [expr {$ytop_p - $w}] $x($col) $y
-    }
+    poly $x($column) [inner_edge [half $column $side]] $x($column) $y
+}
+
+# item of a column's n or p half
+proc ::ibrel::draw::half {column side} {
+    expr {$side eq "n" ? $column : "${column}_p"}
 }
 
 # Contact levels of split gates and the met1 tracks between the rails.
@@ -114,7 +112,7 @@ proc ::ibrel::draw::crossed_gate {col dx jog {dir h}} {
     variable lo
     variable hi
     variable ytop_p
-    set w [gate_width $col p]
+    set w [gate_width [half $col p]]
     gate_pad $col n $hi $dir
     mcon $x($col) $hi
     set xj [expr {$x($col) + $dx}]
