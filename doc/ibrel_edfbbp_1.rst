@@ -98,10 +98,15 @@ With both pins low, sa and sb are both high, and neither latch holds a consisten
 
 Every nfet narrower than 0.42 um is a special_nfet_01v8 in the schematic, as in ibrel_edfrtp_1.
 
+The schematic, xschem/ibrel_edfbbp_1.sch, is drawn by xschem/draw.tcl from the gate list xschem/ibrel_edfbbp_1.tcl, with each gate pull-up over pull-down and its devices joined by wires, and ``make`` writes the picture below from it with xschem in batch.
+
+.. image:: ibrel_edfbbp_1_schematic.svg
+   :width: 100%
+
 Layout
 ------
 
-The cell is drawn by layout/ibrel_edfbbp_1.tcl on the template of layout/lib/, and it shares with ibrel_edfrtp_1 the columns and wiring from the DE inverter to the master's feedback, which layout/lib/enable.tcl holds. From left to right it holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the three output inverters.
+The cell is drawn by layout/ibrel_edfbbp_1.tcl on the template of layout/lib/, in the layout library's column shorthand, and it shares with ibrel_edfrtp_1 the columns and wiring from the DE inverter to the master's feedback, which layout/lib/enable.tcl holds. From left to right it holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the three output inverters. It is 38 sites wide: the library's contact enclosures by direction and licon.11 at its standard-cell value, and the DE and D inverters at the contacted pitch, took one site from the 39 it was first drawn at. The cell is not yet redrawn, and at 38 sites it cannot be placed in the top and bottom rows of the ORFS tap pattern, whose gaps are 29 sites.
 
 Six nets cross from the master to the slave, and the cell has five met1 tracks, so mb crosses on diffusion. The master's NAND ends on an mb contact that its n row shares with the slave's input gate, and a short li1 jog brings mb to the p half. The set then takes the third track from the master's NAND to the slave's feedback, the reset runs on the lowest track as in ibrel_edfrtp_1, and the two clocks and sb keep theirs. The order of the series nfets in the master's NAND is SET_B next to mb and ma next to VGND, so that the ma gate lies left of the SET_B gate and the two nets share the third track end to end. In the slave, sa leaves the input gate on li1 just above the third track and comes down onto the ckb track once the last clocked gate is passed.
 
@@ -136,20 +141,27 @@ Size
      - area (um2)
      - transistors
    * - ibrel_edfbbp_1
-     - 17.94 (39 sites)
-     - 48.8
+     - 17.48 (38 sites)
+     - 47.5
      - 42
    * - sky130_fd_sc_hd__dfbbp_1 (no enable, set dominant)
-     - 11.96
+     - 11.96 (26 sites)
      - 32.5
      - 40
    * - sky130_fd_sc_hd__edfxtp_1 (no set or reset)
-     - 11.04
+     - 11.04 (24 sites)
      - 30.0
      - 34
    * - dfbbp_1, mux2_1 and nand2b_1, which synthesis builds without our cell
      - 
-     - 50.0
+     - 50.1
      - 
 
-Our area is the figure ibrel_edfbbp_1.area_um2 of ``signoff run signoff/ibrel.toml`` on the landing that added the cell, and our width is the SIZE of lef/ibrel_edfbbp_1.lef. Our transistor count is that of the LVS netlist that ``make netlists`` writes, which lvs matched with 42 devices in the same run. The kit's areas are those of its tt_025C_1v80 Liberty, and its transistor counts are those of its SPICE netlists. The cell is 50% larger than dfbbp_1 for two transistors more, and only 2.5% smaller than the three kit cells it replaces. Like ibrel_edfrtp_1 it is drawn at the wide device spacing of our present layout library, and both enable cells are to be redrawn at the kit's density. On the energy bench, the cell's total clock energy with D static is 52.1 fJ at tt_025C_1v80, which is 0.958 of edfxtp_1's but 1.073 of dfbbp_1's, and its clock to Q is 1.03 times dfbbp_1's. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit b38260c, and the ratios against dfbbp_1 and against the kit-only register stand in signoff/pending as misses.
+Our width is the SIZE of lef/ibrel_edfbbp_1.lef and our area its product with the row height. Our transistor count is that of the LVS netlist that ``make netlists`` writes. The kit's areas are those of its tt_025C_1v80 Liberty, and its transistor counts are those of its SPICE netlists. The cell is 46% larger than dfbbp_1 for two transistors more, and only 5% smaller than the three kit cells it replaces. At 38 sites it is wider than the template's 29, which the test of every committed LEF holds it to, and it is not yet redrawn; both stand in signoff/pending.
+
+Energy, timing and short pulses
+-------------------------------
+
+On the energy bench, with every circuit extracted alike, the cell's total clock energy with D static is 52.0 fJ at tt_025C_1v80 and 41.4 fJ at ss_100C_1v60. That is 0.955 and 0.956 of edfxtp_1's, but 1.070 and 1.071 of dfbbp_1's and 1.069 and 1.071 of the kit-only register's. Its clock to Q, the greater of rise and fall, is 592 ps at tt_025C_1v80 and 1015 ps at ss_100C_1v60, 1.02 and 1.08 times dfbbp_1's, within the aim of 1.1. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit COMMIT, and the energy misses stand in signoff/pending.
+
+The cell needs longer CLK and RESET_B pulses than dfbbp_1 and a later RESET_B release after a clock edge: at ss_100C_1v60 its shortest RESET_B pulse is 568 ps with CLK high and 751 ps with CLK and DE low, against 370 and 416 ps, and a release up to 477 ps after the CLK edge still lets that edge load D, where dfbbp_1 stays cleared from a release at the edge. The document Short pulses, reset removal and hold under a slow clock gives every figure and its definition, from ``make probe`` on the same cell.

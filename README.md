@@ -33,6 +33,8 @@ The energy bench runs every cell and the kit cells it replaces on the netlists t
 
 The topology study (`make study`) benches the candidate circuits of the low clock energy flop and of a clock-stopping enable flop on their schematic netlists, beside the kit twins' netlists from the kit's SPICE. It is not part of `make test`, which runs only its tests. Its tables go to build/study/study.rst, `make study-report` copies them to doc/, and the document Topology study gives the choices that the next cells are drawn on.
 
+The probe bench (`make probe`) measures the shortest CLK and RESET_B pulses each enable cell takes, the latest RESET_B release after a clock edge that the edge still obeys, and the hold time under a slow clock, beside the kit twins, on the same extracted netlists. It is not part of `make test`, which runs only its tests. Its table goes to build/probe/probe.rst, `make probe-report` copies it to doc/, and the document Short pulses, reset removal and hold under a slow clock explains it.
+
 The block is a small design in which the cells are placed and routed among kit cells by OpenROAD, so that sign-off's routed check can judge them in a real layout. The block and its document, Routed block, are in block/.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet. SIGNOFF FAIL and SIGNOFF ERROR fail the run.
@@ -59,9 +61,9 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 
 | folder | holds |
 |---|---|
-| xschem/ | schematics, one per cell, the project xschemrc, and under study/ the topology study candidates as gate lists with their drawn schematics |
+| xschem/ | each cell as a gate list (NAME.tcl) and the schematic that xschem/draw.tcl draws from it (NAME.sch), the project xschemrc, and under study/ the topology study candidates drawn the same way; `make` writes each cell's schematic picture into doc/ |
 | layout/ | Magic Tcl drawing scripts, one per cell, with shared procedures in layout/lib/ |
-| rules/ | the rule table and the kit edge measurements |
+| rules/ | the rule table, the kit edge measurements and the LEF reader with the template's width limit |
 | lef/, lib/, verilog/ | committed views, rebuilt on every run and held equal to the committed copy |
 | char/ | the characteriser and its deck templates |
 | benches/ | ngspice benches for energy, state sequences and studies |
