@@ -162,6 +162,6 @@ Our width is the SIZE of lef/ibrel_edfbbp_1.lef and our area its product with th
 Energy, timing and short pulses
 -------------------------------
 
-On the energy bench, with every circuit extracted alike, the cell's total clock energy with D static is 52.0 fJ at tt_025C_1v80 and 41.4 fJ at ss_100C_1v60. That is 0.955 and 0.956 of edfxtp_1's, but 1.070 and 1.071 of dfbbp_1's and 1.069 and 1.071 of the kit-only register's. Its clock to Q, the greater of rise and fall, is 592 ps at tt_025C_1v80 and 1015 ps at ss_100C_1v60, 1.02 and 1.08 times dfbbp_1's, within the aim of 1.1. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit COMMIT, and the energy misses stand in signoff/pending.
+On the energy bench, with every circuit extracted alike, the cell's total clock energy with D static is 52.0 fJ at tt_025C_1v80 and 41.4 fJ at ss_100C_1v60. That is 0.955 and 0.956 of edfxtp_1's, but 1.070 and 1.071 of dfbbp_1's and 1.069 and 1.071 of the kit-only register's. Its clock to Q, the greater of rise and fall, is 592 ps at tt_025C_1v80 and 1015 ps at ss_100C_1v60, 1.02 and 1.08 times dfbbp_1's, within the aim of 1.1. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit c64c21d, and the energy misses stand in signoff/pending.
 
 The cell needs longer CLK and RESET_B pulses than dfbbp_1 and a later RESET_B release after a clock edge: at ss_100C_1v60 its shortest RESET_B pulse is 568 ps with CLK high and 751 ps with CLK and DE low, against 370 and 416 ps, and a release up to 477 ps after the CLK edge still lets that edge load D, where dfbbp_1 stays cleared from a release at the edge. The document Short pulses, reset removal and hold under a slow clock gives every figure and its definition, from ``make probe`` on the same cell.

@@ -108,6 +108,6 @@ Our width is the SIZE of lef/ibrel_edfrtp_1.lef and our area its product with th
 Energy, timing and short pulses
 -------------------------------
 
-On the energy bench, with every circuit extracted alike, the cell's total clock energy with D static is 50.7 fJ at tt_025C_1v80 and 40.4 fJ at ss_100C_1v60. That is 0.932 and 0.933 of edfxtp_1's, but 1.035 and 1.038 of dfrtp_1's and 1.034 and 1.038 of the kit-only pair's. Its clock to Q, the greater of rise and fall, is 502 ps at tt_025C_1v80 and 850 ps at ss_100C_1v60, 1.20 and 1.21 times edfxtp_1's where the aim is at most 1.1. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit COMMIT, and every miss among them stands in signoff/pending.
+On the energy bench, with every circuit extracted alike, the cell's total clock energy with D static is 50.7 fJ at tt_025C_1v80 and 40.4 fJ at ss_100C_1v60. That is 0.932 and 0.933 of edfxtp_1's, but 1.035 and 1.038 of dfrtp_1's and 1.034 and 1.038 of the kit-only pair's. Its clock to Q, the greater of rise and fall, is 502 ps at tt_025C_1v80 and 850 ps at ss_100C_1v60, 1.20 and 1.21 times edfxtp_1's where the aim is at most 1.1. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit c64c21d, and every miss among them stands in signoff/pending.
 
 The cell needs longer CLK and RESET_B pulses than the kit twins, and more hold time under a slow clock: at ss_100C_1v60 its shortest CLK low pulse is 591 ps against edfxtp_1's 431 ps, and its shortest RESET_B pulse with CLK and DE low is 606 ps against dfrtp_1's 378 ps. The document Short pulses, reset removal and hold under a slow clock gives every figure and its definition, from ``make probe`` on the same cell.
