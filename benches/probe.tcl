@@ -310,7 +310,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 lassign $argv - out command
                 set results [dict create]
                 foreach path [lrange $argv 3 end] {
-                    lassign [file split [file dirname $path]] - - circuit condition
+                    lassign [lrange [file split [file dirname $path]] end-1 end] circuit condition
                     set name [file rootname [file tail $path]]
                     dict set results [list $circuit $condition $name] [probe::read_result $path $name]
                 }

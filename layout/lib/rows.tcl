@@ -5,7 +5,6 @@
 #   g NAME NET W    a gate on NET of a device W um wide
 # Two contacts in a row make a diffusion break. An item may end with options:
 #   at ITEM         the same x as ITEM (a gate of the other row, say)
-#   shift ITEM D    exactly D right of ITEM
 #   after ITEM D    at least D right of ITEM
 # place works out every x from the rules, and draw paints diffusion, gates,
 # contacts and their li1 pads.
@@ -44,11 +43,6 @@ proc ::ibrel::draw::step {} {
     return [expr {[rule poly.1a] + [rule poly.7] + [rule poly.4]}]
 }
 
-proc ::ibrel::draw::item {side i} {
-    variable rows
-    return [lindex [dict get $rows $side] $i]
-}
-
 proc ::ibrel::draw::options {it} {
     set fixed [expr {[lindex $it 0] eq "g" ? 4 : ([lindex $it 0] eq "c" ? 3 : 2)}]
     set words [lrange $it $fixed end]
@@ -57,7 +51,7 @@ proc ::ibrel::draw::options {it} {
         set words [lassign $words key]
         switch -- $key {
             at {set words [lassign $words a]; lappend parsed [list at $a 0]}
-            shift - after {set words [lassign $words a d]; lappend parsed [list $key $a $d]}
+            after {set words [lassign $words a d]; lappend parsed [list after $a $d]}
             default {error "item [lindex $it 1]: unknown option $key"}
         }
     }
@@ -126,8 +120,7 @@ proc ::ibrel::draw::place {nrow prow} {
                 foreach option [options $it] {
                     lassign $option key a b
                     switch -- $key {
-                        at - shift {set least [expr {max($least, $x($a) + $b)}]}
-                        after {set least [expr {max($least, $x($a) + $b)}]}
+                        at - after {set least [expr {max($least, $x($a) + $b)}]}
                     }
                 }
                 set least [expr {[iu $least] * $::ibrel::draw::unit}]
@@ -138,8 +131,8 @@ proc ::ibrel::draw::place {nrow prow} {
                 # the item that this one is at must follow it
                 foreach option [options $it] {
                     lassign $option key a b
-                    if {$key in {at shift} && $x($a) < $x($name) - $b - 1e-9} {
-                        set x($a) [expr {$x($name) - $b}]
+                    if {$key eq "at" && $x($a) < $x($name) - 1e-9} {
+                        set x($a) $x($name)
                         set moved 1
                     }
                 }
