@@ -630,6 +630,15 @@ proc energy::hold_search {cell ports netlists header vdd corner sense slew folde
     capture_search hold $cell $ports $netlists $header $vdd $corner $sense $slew $folder $clock_slew
 }
 
+# The commit a report is made on, with a word where tracked files differ.
+proc energy::commit {} {
+    set commit [exec git -C $energy::root rev-parse --short HEAD]
+    if {[exec git -C $energy::root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
 # every figure of one circuit at one corner, in fJ, fF and ps
 proc energy::measure {cell netlists corner folder args} {
     set options [dict merge [dict create -header "" -slew $energy::slew -load $energy::load \
@@ -985,11 +994,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     dict set figures [list $circuit $corner] [energy::read_figures $path]
                     dict set areas $circuit [energy::area $circuit]
                 }
-                set commit [exec git -C $energy::root rev-parse --short HEAD]
-                if {[exec git -C $energy::root status --porcelain --untracked-files=no] ne ""} {
-                    append commit " with uncommitted changes"
-                }
-                energy::spit $out [energy::report $figures $areas $command $commit]
+                energy::spit $out [energy::report $figures $areas $command [energy::commit]]
                 foreach miss [energy::misses [energy::ratios $figures $areas]] {
                     lassign $miss cell twin corner ratio
                     puts [format "miss  %s total clock energy %.3f of %s's at %s" $cell $ratio [energy::short $twin] $corner]

@@ -314,11 +314,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     set name [file rootname [file tail $path]]
                     dict set results [list $circuit $condition $name] [probe::read_result $path $name]
                 }
-                set commit [exec git -C $energy::root rev-parse --short HEAD]
-                if {[exec git -C $energy::root status --porcelain --untracked-files=no] ne ""} {
-                    append commit " with uncommitted changes"
-                }
-                lassign [probe::report $results $command $commit] text misses
+                lassign [probe::report $results $command [energy::commit]] text misses
                 energy::spit $out $text
                 foreach miss $misses {
                     lassign $miss cell condition name ours twin theirs

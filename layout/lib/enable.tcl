@@ -39,9 +39,9 @@ proc ::ibrel::draw::enable_front {} {
     spine a1
     mcon $x(a1) [y 0]
     gate_pad a2 "" $lo v
-    li $x(a2) $lo $x(a2) 1.80
+    li $x(a2) $lo $x(a2) [y 3]
     mcon $x(a2) [y 1]
-    mcon $x(a2) 1.80 v
+    mcon $x(a2) [y 3] v
     gate_pad a4 "" $hi v
     li $x(a4) 1.12 $x(a4) 1.78
     spine a5
@@ -56,7 +56,7 @@ proc ::ibrel::draw::enable_front {} {
     gate_pad b3 p 1.745
     li $x(b3) 1.745 $x(b3) [y 4]
     mcon $x(b3) [y 4] v
-    m1 $x(a2) 1.80 $x(a2) [y 4] $x(b3) [y 4]
+    m1 $x(a2) [y 3] $x(a2) [y 4] $x(b3) [y 4]
     spine b2
     mcon $x(b2) [y 3]
     spine b4

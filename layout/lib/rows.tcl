@@ -81,9 +81,7 @@ proc ::ibrel::draw::place {nrow prow} {
             if {$prev eq {} && $kind ne "c"} {error "the $side row starts without a contact"}
             if {$prev ne {}} {
                 set pk [lindex $prev 0]
-                if {$pk eq $kind} {
-                    if {$kind ne "c"} {error "item $name: two $kind items touch in the $side row"}
-                }
+                if {$pk eq $kind && $kind ne "c"} {error "item $name: two $kind items touch in the $side row"}
                 if {"$pk$kind" in {cj jc}} {error "item $name: a contact touches an uncontacted node"}
             }
             set prev $it

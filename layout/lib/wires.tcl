@@ -111,12 +111,10 @@ proc ::ibrel::draw::crossed_gate {col dx jog {dir h}} {
     variable x
     variable lo
     variable hi
-    variable ytop_p
-    set w [gate_width [half $col p]]
     gate_pad $col n $hi $dir
     mcon $x($col) $hi
     set xj [expr {$x($col) + $dx}]
-    poly $x($col) [expr {$ytop_p - $w}] $x($col) $jog $xj $jog $xj $lo
+    poly $x($col) [inner_edge [half $col p]] $x($col) $jog $xj $jog $xj $lo
     pcon $xj $lo $dir v
     mcon $xj $lo
 }
