@@ -1,4 +1,7 @@
-CELLS := ibrel_edfrtp_1 ibrel_edfbbp_1
+# The one cell list is sign-off's; the kit twins and kit-only registers are
+# the energy bench's.
+CELLS := $(shell tclsh library.tcl cells)
+$(if $(CELLS),,$(error library.tcl read no cell list from signoff/ibrel.toml))
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
@@ -80,8 +83,10 @@ build/gds/%.gds build/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB)
 
 # Our cells and the kit cells on the energy bench, extracted alike. The default
 # --out would empty build/signoff/ibrel.
-KIT_CELLS := sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1 \
-  sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2b_1
+KIT_CELLS := $(shell tclsh benches/energy.tcl list kit-cells)
+KITONLY := $(shell tclsh benches/energy.tcl list kitonly)
+TWINS := $(shell tclsh benches/energy.tcl list twins)
+$(if $(KIT_CELLS),,$(error benches/energy.tcl listed no kit cells))
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
 
@@ -92,7 +97,6 @@ $(EXTRACTED) $(KIT_NETLISTS) &: $(GDS) $(NETLISTS)
 	@echo "extract  $(CELLS) $(KIT_CELLS)"
 
 # kit-only registers, mapped by yosys without our cells
-KITONLY := kitonly_edfrtp kitonly_edfbbp
 KIT_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 kitonly: $(KITONLY:%=build/kitonly/%.json) $(KITONLY:%=build/kitonly/%.spice)
@@ -108,7 +112,7 @@ build/kitonly/%.spice: build/kitonly/%.json benches/kitonly.tcl $(KIT_NETLISTS)
 
 # energy bench, one job per circuit and corner
 ENERGY_CORNERS := tt_025C_1v80 ss_100C_1v60
-ENERGY_CIRCUITS := $(CELLS) sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1 $(KITONLY)
+ENERGY_CIRCUITS := $(CELLS) $(TWINS)
 ENERGY_FIGURES := $(foreach circuit,$(ENERGY_CIRCUITS),$(ENERGY_CORNERS:%=build/energy/$(circuit)/%/figures.txt))
 energy_netlists = $(if $(filter kitonly_%,$(1)),build/kitonly/$(1).spice $(KIT_NETLISTS),build/extracted/$(1).spice)
 
@@ -228,7 +232,7 @@ $(BLOCK_FINAL)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK)/ibrel_stub.lib $(LEFS) $(G
 	@rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/reports $(BLOCK)/objects
 	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
-	  IBREL_ROOT=$(CURDIR) IBREL_CELLS="$(CELLS)" NUM_CORES=$(JOBS) \
+	  IBREL_ROOT=$(CURDIR) NUM_CORES=$(JOBS) \
 	  > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }
 	@test -s $(BLOCK_FINAL)/6_final.odb && test -s $@ || { echo "$@: the flow wrote no final odb or GDS"; exit 1; }
 	@tclsh block/figures.tcl $(BLOCK)/logs/sky130hd/ibrel_block/base/6_report.json $(BLOCK_FINAL)/6_final.v

@@ -3,6 +3,8 @@
 # source, 5 fF on Q. The report step compares each Ibrel cell with its kit
 # twins, and the signoff step gives sign-off the total clock energy ratios.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] library.tcl]
+
 namespace eval energy {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root benches energy_deck.sp]
@@ -38,10 +40,8 @@ namespace eval energy {
         ibrel_edfrtp_1 {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 kitonly_edfrtp}
         ibrel_edfbbp_1 {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfbbp_1 kitonly_edfbbp}
     }
-    variable kit_cells {
-        sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfbbp_1
-        sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2b_1
-    }
+    # kit cells that yosys puts in the kit-only registers
+    variable kitonly_parts {sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2b_1}
 }
 
 proc energy::slurp {path} {
@@ -73,8 +73,7 @@ proc energy::corner {name} {
 proc energy::header {name} {
     set corner [corner $name]
     set process [dict get $corner process]
-    set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
-        [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}] libs.tech combined]
+    set pdk [file join [::ibrel::library::kit] libs.tech combined]
     set lines [list "* $name"]
     foreach param {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
         lappend lines ".param $param"
@@ -743,9 +742,8 @@ proc energy::area {circuit} {
     }
     variable liberty_text
     if {![info exists liberty_text]} {
-        set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
-            [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]]
-        set liberty_text [slurp [file join $pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+        set liberty_text [slurp [file join [::ibrel::library::kit] libs.ref sky130_fd_sc_hd lib \
+            sky130_fd_sc_hd__tt_025C_1v80.lib]]
     }
     set start [string first "cell (\"$circuit\")" $liberty_text]
     if {$start < 0 || ![regexp -start $start {area : ([0-9.]+)} $liberty_text - value]} {
@@ -787,10 +785,30 @@ proc energy::compared {figures} {
         setup [expr {max([dict get $figures setup_rise], [dict get $figures setup_fall])}]
 }
 
+proc energy::twins_of {cell} {
+    variable twins
+    if {![dict exists $twins $cell]} {
+        error "$cell has no twins on the energy bench"
+    }
+    return [dict get $twins $cell]
+}
+
+# every twin of the library's cells, once
+proc energy::all_twins {} {
+    lsort -unique [concat {*}[lmap cell [::ibrel::library::cells] {twins_of $cell}]]
+}
+
+# the kit cells to extract: the twins from the kit and the kit-only registers' parts
+proc energy::kit_cells {} {
+    variable kitonly_parts
+    lsort -unique [concat [lsearch -all -inline -not [all_twins] kitonly_*] $kitonly_parts]
+}
+
 # rows {cell twin corner total toggling tcq setup area} of the ratio tables
 proc energy::ratios {figures areas} {
     set rows {}
-    dict for {cell twins} $energy::twins {
+    foreach cell [::ibrel::library::cells] {
+        set twins [twins_of $cell]
         foreach corner [lsort -unique [lmap key [dict keys $figures] {lindex $key 1}]] {
             if {![dict exists $figures [list $cell $corner]]} {
                 error "no figures for $cell at $corner"
@@ -942,13 +960,13 @@ proc energy::report {figures areas command commit} {
 proc energy::signoff {cell corner folder header netlist} {
     variable root
     set kit [file join $folder kit]
-    set kit_netlists [lmap name $energy::kit_cells {file join $kit $name.spice}]
-    exec signoff extract [file join $root signoff ibrel.toml] {*}$energy::kit_cells \
+    set kit_netlists [lmap name [kit_cells] {file join $kit $name.spice}]
+    exec signoff extract [file join $root signoff ibrel.toml] {*}[kit_cells] \
         --to $kit --out [file join $folder extract] > [file join $folder extract.log] 2>@1
     set options [list -header $header -modes {dlow dhigh} -setup 0]
     set ours [dict get [measure $cell [list $netlist] $corner [file join $folder $cell] {*}$options] total_clock]
     set lines [list [format "total_clock = %.4f" $ours]]
-    foreach twin [dict get $energy::twins $cell] {
+    foreach twin [twins_of $cell] {
         if {[string match kitonly_* $twin]} {
             set wrapper [file join $kit $twin.spice]
             exec tclsh [file join $root benches kitonly.tcl] [file join $root build kitonly $twin.json] \
@@ -1002,8 +1020,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts "report   $out"
             }
             signoff {
-                if {[llength $argv] != 2 || ![dict exists $energy::twins [lindex $argv 1]]} {
-                    error "usage: tclsh benches/energy.tcl signoff CELL, with CELL one of [dict keys $energy::twins]"
+                if {[llength $argv] != 2 || [lindex $argv 1] ni [::ibrel::library::cells]} {
+                    error "usage: tclsh benches/energy.tcl signoff CELL, with CELL one of [::ibrel::library::cells]"
                 }
                 set cell [lindex $argv 1]
                 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -1014,8 +1032,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts [join [energy::signoff $cell $env(SIGNOFF_CORNER) $env(SIGNOFF_DIR) \
                     [energy::slurp $env(SIGNOFF_HEADER)] $env(SIGNOFF_NETLIST)] \n]
             }
+            list {
+                switch -- [lindex $argv 1] {
+                    twins {puts [join [energy::all_twins] " "]}
+                    kitonly {puts [join [lsearch -all -inline [energy::all_twins] kitonly_*] " "]}
+                    kit-cells {puts [join [energy::kit_cells] " "]}
+                    default {error "usage: tclsh benches/energy.tcl list twins|kitonly|kit-cells"}
+                }
+            }
             default {
-                error "usage: tclsh benches/energy.tcl measure|report|signoff ..."
+                error "usage: tclsh benches/energy.tcl measure|report|signoff|list ..."
             }
         }
     } message]} {

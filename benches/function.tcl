@@ -7,6 +7,7 @@ if {[llength $argv] ni {2 3}} {
     exit 2
 }
 lassign $argv deck netlist saved
+source [file join [file dirname [file dirname [file normalize [info script]]]] library.tcl]
 set cell [regsub {_function$} [file rootname [file tail $deck]] ""]
 
 proc fail {text} {
@@ -59,9 +60,7 @@ if {$saved ne ""} {
     set stream [open [file join $folder .spiceinit] w]
     puts $stream "set ngbehavior=hsa\nset ng_nomodcheck"
     close $stream
-    if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
-    }
+    set env(KIT) [::ibrel::library::kit]
     set env(NETLIST) [file normalize $netlist]
     set env(SPICE_USERINIT_DIR) $folder
     # Without stdbuf a message on stderr can land inside a printed value.

@@ -4,21 +4,21 @@
 
 * tt models
 .param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $KIT/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include $KIT/libs.tech/combined/continuous/parameters_res_nom.spice
+.include $KIT/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include $KIT/libs.tech/combined/continuous/models_global.spice
+.include $KIT/libs.tech/combined/continuous/models_fet.spice
+.include $KIT/libs.tech/combined/continuous/models_bjt.spice
+.include $KIT/libs.tech/combined/continuous/models_diodes.spice
+.include $KIT/libs.tech/combined/continuous/models_resistors.spice
+.include $KIT/libs.tech/combined/continuous/models_capacitors.spice
 
 * special devices of corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_pfet_01v8_hvt__tt.pm3.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_pfet_01v8_hvt__mismatch.corner.spice
+.include $KIT/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice
+.include $KIT/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice
+.include $KIT/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_pfet_01v8_hvt__tt.pm3.spice
+.include $KIT/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_pfet_01v8_hvt__mismatch.corner.spice
 
 .include $NETLIST
 

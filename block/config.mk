@@ -1,4 +1,14 @@
-# ORFS configuration of the routed block. IBREL_ROOT is the repository, set by its Makefile.
+# ORFS configuration of the routed block.
+
+# The repository is the folder above this file unless the caller says, and
+# the cells are its one cell list.
+ifndef IBREL_ROOT
+IBREL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+endif
+ifndef IBREL_CELLS
+IBREL_CELLS := $(shell tclsh $(IBREL_ROOT)/library.tcl cells)
+endif
+$(if $(IBREL_CELLS),,$(error $(IBREL_ROOT)/library.tcl read no cell list))
 
 export DESIGN_NAME = ibrel_block
 export DESIGN_NICKNAME = ibrel_block
@@ -8,7 +18,6 @@ export VERILOG_FILES = $(IBREL_ROOT)/block/rtl/ibrel_block.v
 export SDC_FILE = $(IBREL_ROOT)/block/constraint.sdc
 
 # the Ibrel cells as now drawn, with the timing-free view
-IBREL_CELLS ?= ibrel_edfrtp_1
 export ADDITIONAL_LEFS = $(foreach cell,$(IBREL_CELLS),$(IBREL_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(IBREL_CELLS),$(IBREL_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(IBREL_ROOT)/build/block/ibrel_stub.lib

@@ -60,7 +60,7 @@ namespace eval ::ibrel::rules {
 }
 
 # Kit band edges in um from the cell's origin, measured by rules/kit_edges.py
-# in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds,
+# in the kit's libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds,
 # cells sky130_fd_sc_hd__tapvpwrvgnd_1 and sky130_fd_sc_hd__dfbbp_1.
 # xleft and xright are the reach past the areaid.standardc box.
 

@@ -3,8 +3,8 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set kit_gds [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
+source [file join $root library.tcl]
+set kit_gds [file join [::ibrel::library::kit] libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set flop sky130_fd_sc_hd__dfbbp_1
 set temp [makeDirectory edges]

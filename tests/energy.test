@@ -221,8 +221,7 @@ test energy-5.6 {2 fF more on D adds 2 fF VDD^2/2 a cycle of D toggling within 3
 
 # setup of D in the kit Liberty at 10 ps slews, in ps
 proc liberty_setup {} {
-    set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A]
-    set text [slurp [file join $pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set text [slurp [file join [::ibrel::library::kit] libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
     set cell [string first "cell (\"$::kit_cell\")" $text]
     set pin [string first {pin ("D")} $text $cell]
     set kind [string first {timing_type : "setup_rising"} $text $pin]
@@ -257,8 +256,7 @@ test energy-5.5 {the Liberty reader finds the two senses apart} -body {
 
 # hold of D in the kit Liberty at 10 ps slews, in ps
 proc liberty_hold {} {
-    set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A]
-    set text [slurp [file join $pdk libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set text [slurp [file join [::ibrel::library::kit] libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
     set cell [string first "cell (\"$::kit_cell\")" $text]
     set pin [string first {pin ("D")} $text $cell]
     set kind [string first {timing_type : "hold_rising"} $text $pin]

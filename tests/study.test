@@ -188,8 +188,7 @@ test study-4.4 {the first sample that misses is named, with Q_N} -body {
 # The kit's dfbbp_1 passes the async sequence; with SET_B and RESET_B
 # swapped on its ports, the deliberate test bug below, it must fail.
 proc kit_dfbbp {swapped} {
-    set pdk [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A]
-    set text [slurp [file join $pdk libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    set text [slurp [file join [::ibrel::library::kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
     set start [string first ".subckt sky130_fd_sc_hd__dfbbp_1 " $text]
     set end [string first ".ends" $text $start]
     set subckt [string range $text $start [expr {$end + 4}]]

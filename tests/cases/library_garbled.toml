@@ -1,0 +1,2 @@
+[library]
+cells = ["ibrel_cell_a", ibrel_cell_b]

@@ -1,0 +1,3 @@
+[library]
+cells = ["ibrel_cell_a",
+  "ibrel_cell_b"]
