@@ -19,15 +19,20 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists pictures layout lef probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio study study-report
+.PHONY: all netlists pictures layout lef probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio study study-report help
 .DELETE_ON_ERROR:
+.DEFAULT_GOAL := all
 
-all: netlists layout lef pictures
+# Each target's note follows ## on its line, and make help prints them.
+help: ## each target with one line
+	@grep -E '^[a-z-]+:.* ## ' $(firstword $(MAKEFILE_LIST)) | sed -E 's/^([a-z-]+):.* ## (.*)$$/\1\t\2/' | expand -t 16
 
-netlists: $(NETLISTS)
-pictures: $(SCHEMATIC_PICTURES)
-layout: $(GDS)
-lef: $(LEFS)
+all: netlists layout lef pictures ## netlists, GDS, LEF and schematic pictures of every cell
+
+netlists: $(NETLISTS) ## schematic netlists of the cells and of the topology study candidates
+pictures: $(SCHEMATIC_PICTURES) ## each cell's schematic picture in doc/
+layout: $(GDS) ## GDS of every cell, drawn by Magic
+lef: $(LEFS) ## LEF of every cell, written with its GDS
 
 # xschem exits 0 when a symbol is missing and writes the device as a comment.
 define xschem_netlist
@@ -90,7 +95,7 @@ $(if $(KIT_CELLS),,$(error benches/energy.tcl listed no kit cells))
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
 
-extract: $(EXTRACTED) $(KIT_NETLISTS)
+extract: $(EXTRACTED) $(KIT_NETLISTS) ## extracted netlists of our cells and the kit cells, by signoff extract
 
 $(EXTRACTED) $(KIT_NETLISTS) &: $(GDS) $(NETLISTS)
 	@signoff extract signoff/ibrel.toml $(CELLS) $(KIT_CELLS) --out build/extract > /dev/null
@@ -99,7 +104,7 @@ $(EXTRACTED) $(KIT_NETLISTS) &: $(GDS) $(NETLISTS)
 # kit-only registers, mapped by yosys without our cells
 KIT_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-kitonly: $(KITONLY:%=build/kitonly/%.json) $(KITONLY:%=build/kitonly/%.spice)
+kitonly: $(KITONLY:%=build/kitonly/%.json) $(KITONLY:%=build/kitonly/%.spice) ## the kit-only registers that yosys maps without our cells
 
 build/kitonly/%.json: benches/kitonly/%.v benches/kitonly/synth.tcl
 	@mkdir -p $(@D)
@@ -124,8 +129,10 @@ build/energy/$(1)/$(2)/figures.txt: $(call energy_netlists,$(1)) benches/energy.
 endef
 $(foreach circuit,$(ENERGY_CIRCUITS),$(foreach corner,$(ENERGY_CORNERS),$(eval $(call energy_job,$(circuit),$(corner)))))
 
-energy: $(ENERGY_FIGURES) $(KITONLY:%=build/kitonly/%.spice)
-	@tclsh benches/energy.tcl report build/energy/energy.rst "make energy" $(ENERGY_FIGURES)
+energy: build/energy/energy.rst ## energy and timing of every cell beside its kit twins, report in build/energy/
+
+build/energy/energy.rst: $(ENERGY_FIGURES) $(KITONLY:%=build/kitonly/%.spice)
+	@tclsh benches/energy.tcl report $@ "make energy" $(ENERGY_FIGURES)
 
 # Short pulses, reset removal and hold under a slow clock against the kit
 # twins, one job per circuit, condition and figure, on the extracted netlists.
@@ -140,11 +147,13 @@ build/probe/$(1).txt: build/extracted/$(firstword $(subst /, ,$(1))).spice bench
 endef
 $(foreach job,$(PROBE_JOBS),$(eval $(call probe_job,$(job))))
 
-probe: $(PROBE_RESULTS)
-	@tclsh benches/probe.tcl report build/probe/probe.rst "make probe" $(PROBE_RESULTS)
+probe: build/probe/probe.rst ## short pulses, reset removal and slow-clock hold against the kit twins
+
+build/probe/probe.rst: $(PROBE_RESULTS)
+	@tclsh benches/probe.tcl report $@ "make probe" $(PROBE_RESULTS)
 
 # Copy the table of the last `make probe` into doc/.
-probe-report: build/probe/probe.rst
+probe-report: build/probe/probe.rst ## copy the last probe table into doc/
 	cp $< doc/probe_figures.rst
 
 # Topology study on schematic netlists, with the kit twins' netlists from the
@@ -192,26 +201,28 @@ STUDY_RESULTS := \
   $(foreach circuit,$(STUDY_CIRCUITS),$(STUDY_SLOW:%=build/study/slow/$(circuit)/%/result.txt)) \
   $(STUDY_MARGINS:%=build/study/margin/%/samples.txt)
 
-study: $(STUDY_RESULTS)
-	@tclsh benches/study.tcl report build/study build/study/study.rst "make study"
+study: build/study/study.rst ## topology study of the candidate circuits, tables in build/study/
+
+build/study/study.rst: $(STUDY_RESULTS)
+	@tclsh benches/study.tcl report build/study $@ "make study"
 
 # Copy the tables of the last `make study` into doc/.
-study-report: build/study/study.rst
+study-report: build/study/study.rst ## copy the last study tables into doc/
 	cp $< doc/topology_study_figures.rst
 
 # Copy the report of the last `make energy` into doc/.
-energy-report: build/energy/energy.rst
+energy-report: build/energy/energy.rst ## copy the last energy report into doc/
 	cp $< doc/energy.rst
 
 # Copy the rebuilt views over the committed ones, which sign-off holds equal.
-views: lef
+views: lef ## copy the rebuilt LEF over the committed LEF
 	cp $(LEFS) lef/
 
-check:
+check: ## the tcltest suite
 	tclsh tests/run.tcl
 
 # each cell's function on its schematic netlist
-bench: $(NETLISTS)
+bench: $(NETLISTS) ## each cell's function bench on its schematic netlist
 	@for cell in $(CELLS); do \
 	  tclsh benches/function.tcl benches/$${cell}_function.sp build/netlist/$$cell.spice || exit 1; \
 	done
@@ -221,7 +232,7 @@ BLOCK := build/block
 BLOCK_FINAL := $(BLOCK)/results/sky130hd/ibrel_block/base
 BLOCK_SOURCES := block/config.mk block/constraint.sdc $(wildcard block/rtl/*.v)
 
-block: $(BLOCK_FINAL)/6_final.gds
+block: $(BLOCK_FINAL)/6_final.gds ## place and route the block with the cells among kit cells
 
 $(BLOCK)/ibrel_stub.lib: block/stub_lib.tcl $(LEFS)
 	@mkdir -p $(@D)
@@ -238,17 +249,17 @@ $(BLOCK_FINAL)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK)/ibrel_stub.lib $(LEFS) $(G
 	@tclsh block/figures.tcl $(BLOCK)/logs/sky130hd/ibrel_block/base/6_report.json $(BLOCK_FINAL)/6_final.v
 
 # the picture in block/README.rst
-block-picture: $(BLOCK_FINAL)/6_final.gds
+block-picture: $(BLOCK_FINAL)/6_final.gds ## the block picture in block/
 	klayout -zz -r block/picture.py -rd gds=$< \
 	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=block/ibrel_block.png
 
-signoff: all block kitonly
+signoff: all block kitonly ## build what sign-off reads and run signoff run signoff/ibrel.toml
 	signoff run signoff/ibrel.toml
 
 # Each stage prints its time, which .ci/run collects.
 timed = s=$$(date +%s); $(2); r=$$?; echo "time  $(1)  $$(( $$(date +%s) - s )) s"; exit $$r
 
-test:
+test: ## check, build, bench, energy, block and sign-off, each stage timed
 	@$(call timed,check,$(MAKE) --no-print-directory check)
 	@$(call timed,build,$(MAKE) --no-print-directory -j$(JOBS) all)
 	@$(call timed,bench,$(MAKE) --no-print-directory bench)
@@ -256,12 +267,12 @@ test:
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 
-clean:
+clean: ## remove build/
 	rm -rf build
 
 # N to P drive ratio at the five process corners (second review, case 1)
 NP_CORNERS := tt ss ff sf fs
-np-ratio:
+np-ratio: ## n to p drive ratio at the five process corners
 	@mkdir -p build/np_ratio
 	@for c in $(NP_CORNERS); do \
 	  sed -e "s|PDKLIB|$(PDK_ROOT)/$(PDK)/libs.tech/combined/continuous/sky130.lib.spice|" \
