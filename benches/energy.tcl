@@ -886,14 +886,18 @@ proc energy::report {figures areas command commit} {
         "The clock runs at 100 MHz with a straight ramp of 122.5 ps from 20% to 80% (the kit\
         Liberty's middle transition index), Q carries 5 fF, and every input has its own source.\
         Energies are per clock cycle, averaged over 16 cycles after four cycles of warm-up." "" \
+        "The charge into an input is what its source delivers from the start of each rising ramp\
+        to the start of the next falling ramp, within those 16 cycles. The charge that flows back\
+        while the input falls is not counted, so a capacitor C on an input counts C x VDD for each\
+        rise." "" \
         ]
     lappend text [table {figure definition} {
-        {{clock pin} {VDD times the charge into CLK from the start of each rise to the start of the next fall, with D low}}
+        {{clock pin} {VDD times the charge into CLK, with D low}}
         {{internal} {energy from VPWR and VPB, less leakage and less 5 fF x VDD^2 for each rise of Q}}
-        {{D toggling} {D changes every cycle, and VDD times the charge into D and DE while they are high is added}}
+        {{D toggling} {D changes every cycle, and VDD times the charge into D and DE is added}}
         {{DE low} {enable circuits only: DE low and D toggling, with the same addition}}
         {{total clock} {clock pin plus internal with D static, the greater of D low and D high}}
-        {{CLK cap} {charge into CLK over its swing}}
+        {{CLK cap} {the clock pin figure over VDD^2}}
         {{clock to Q} {CLK 50% to Q 50% with D toggling}}
         {{setup} {bracketed to 1 ps on a 10% push-out of clock to Q, with D rising and with D falling}}
     }] ""

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Ibrel is a library of low-energy flip-flops that sit in sky130_fd_sc_hd rows. This table lists each finding of the design review of the library plan, which came before any cell was drawn, with its failing case, how much it mattered, the fix we made to the plan, and the test or run that now covers it. Where the covering part is not built yet, we name the step of the plan's order of work that brings it and the row that stands for it in signoff/pending.
+Ibrel is a library of low-energy flip-flops that sit in sky130_fd_sc_hd rows. Its plan was reviewed before any cell was drawn. Where the part that covers a finding is not built yet, the step of the plan's order of work that brings it is named, with the row that stands for it in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -38,8 +38,8 @@ Findings of the first review
    * - R5
      - Clock-pin energy taken as the charge into CLK over a whole cycle comes out near zero, because the charge flows back on the falling edge.
      - wrong result
-     - Clock-pin energy is VDD times the charge delivered into CLK while it rises, and a known capacitor in place of the cell must give C V^2.
-     - The energy bench (benches/energy.tcl) takes the clock-pin energy from the start of each rise of CLK to the start of the next fall. Test energy-5.1 of tests/energy.test puts 2 fF in place of the CLK pin and holds the figure to C V^2 within 2%.
+     - Clock-pin energy is VDD times the charge into CLK as the document Energy and timing against the kit defines it, from the start of each rising ramp to the start of the next falling ramp, and a known capacitor in place of the cell must give C V^2.
+     - The energy bench (benches/energy.tcl) integrates that charge. Test energy-5.1 of tests/energy.test puts 2 fF in place of the CLK pin and holds the figure to C V^2 within 2%.
    * - R6
      - The lc exemption in the duplicate test looked only at D static, so a conditional-clocking cell passed by construction while costing more with D toggling.
      - wrong result
@@ -103,8 +103,8 @@ The plan changed after the first cell landed. The energy bench moved ahead of th
    * - R15
      - A cell that takes D into a transmission gate is charged partly from the D source, which no VPWR figure counts. At about 2 fF that is some 3 fJ a cycle in the cell's favour with D toggling.
      - wrong result
-     - Every D-toggling and DE-low figure adds VDD times the charge into D and DE while they rise, for kit cells too.
-     - The energy bench adds VDD times the charge into D and DE from the start of each rise to the start of the next fall. Test energy-5.6 puts 2 fF more straight on the D pin of edfxtp_1, not through a switch, and holds the added energy to 2 fF x VDD^2 / 2 within 3%.
+     - Every D-toggling and DE-low figure adds VDD times the charge into D and DE, taken as for CLK, for kit cells too.
+     - The energy bench adds it. Test energy-5.6 puts 2 fF more straight on the D pin of edfxtp_1, not through a switch, and holds the added energy to 2 fF x VDD^2 / 2 within 3%.
    * - R16
      - ibrel_edfbbp_1 was compared with dfrtp_1 plus mux2_1, which has no set and no Q_N. Without the map, yosys builds a register with reset priority, set and enable from dfbbp_1, mux2_1 and nand2b_1 (50.05 um2).
      - wrong result
