@@ -1,4 +1,4 @@
-# The one cell list is sign-off's; the kit twins and kit-only registers are
+# The one cell list is sign-off's. The kit twins and kit-only registers are
 # the energy bench's.
 CELLS := $(shell tclsh library.tcl cells)
 $(if $(CELLS),,$(error library.tcl read no cell list from signoff/ibrel.toml))
@@ -65,6 +65,9 @@ doc/%_schematic.svg: xschem/%.sch xschem/xschemrc
 # topology study candidates, drawn from their gate lists and netlisted alike
 STUDY_SCHEMATICS := $(basename $(notdir $(wildcard xschem/study/*.tcl)))
 STUDY_NETLISTS := $(STUDY_SCHEMATICS:%=build/netlist/study/%.spice)
+
+# The schematics are committed, so make keeps them after a chained build.
+.SECONDARY: $(CELLS:%=xschem/%.sch) $(STUDY_SCHEMATICS:%=xschem/study/%.sch)
 
 xschem/%.sch: xschem/%.tcl xschem/draw.tcl
 	@tclsh xschem/draw.tcl $< $@
@@ -152,7 +155,6 @@ probe: build/probe/probe.rst ## short pulses, reset removal and slow-clock hold 
 build/probe/probe.rst: $(PROBE_RESULTS)
 	@tclsh benches/probe.tcl report $@ "make probe" $(PROBE_RESULTS)
 
-# Copy the table of the last `make probe` into doc/.
 probe-report: build/probe/probe.rst ## copy the last probe table into doc/
 	cp $< doc/probe_figures.rst
 
@@ -206,11 +208,9 @@ study: build/study/study.rst ## topology study of the candidate circuits, tables
 build/study/study.rst: $(STUDY_RESULTS)
 	@tclsh benches/study.tcl report build/study $@ "make study"
 
-# Copy the tables of the last `make study` into doc/.
 study-report: build/study/study.rst ## copy the last study tables into doc/
 	cp $< doc/topology_study_figures.rst
 
-# Copy the report of the last `make energy` into doc/.
 energy-report: build/energy/energy.rst ## copy the last energy report into doc/
 	cp $< doc/energy.rst
 
@@ -221,7 +221,6 @@ views: lef ## copy the rebuilt LEF over the committed LEF
 check: ## the tcltest suite
 	tclsh tests/run.tcl
 
-# each cell's function on its schematic netlist
 bench: $(NETLISTS) ## each cell's function bench on its schematic netlist
 	@for cell in $(CELLS); do \
 	  tclsh benches/function.tcl benches/$${cell}_function.sp build/netlist/$$cell.spice || exit 1; \
@@ -248,7 +247,6 @@ $(BLOCK_FINAL)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK)/ibrel_stub.lib $(LEFS) $(G
 	@test -s $(BLOCK_FINAL)/6_final.odb && test -s $@ || { echo "$@: the flow wrote no final odb or GDS"; exit 1; }
 	@tclsh block/figures.tcl $(BLOCK)/logs/sky130hd/ibrel_block/base/6_report.json $(BLOCK_FINAL)/6_final.v
 
-# the picture in block/README.rst
 block-picture: $(BLOCK_FINAL)/6_final.gds ## the block picture in block/
 	klayout -zz -r block/picture.py -rd gds=$< \
 	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=block/ibrel_block.png

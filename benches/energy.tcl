@@ -1,7 +1,5 @@
-# Energy and timing bench. It benches one circuit at one corner on the same
-# footing for every cell: a 100 MHz clock ramp, each input from its own
-# source, 5 fF on Q. The report step compares each Ibrel cell with its kit
-# twins, and the signoff step gives sign-off the total clock energy ratios.
+# Energy and timing bench. Every cell and the kit cells it replaces run on
+# one footing, so that their clock energy, clock to Q and setup compare.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] library.tcl]
 
@@ -25,7 +23,7 @@ namespace eval energy {
     variable inputs {CLK D DE RESET_B SET_B}
     variable supplies {VGND VNB VPB VPWR}
     variable outputs {Q Q_N}
-    variable modes {dlow dhigh dtog delow}
+    variable modes {d_low d_high d_toggling de_low}
     variable settle 0
 
     # setup search
@@ -128,15 +126,15 @@ proc energy::ports {cell netlists} {
 # levels captured at edge k
 proc energy::data_level {mode k} {
     switch -- $mode {
-        dlow - delow_static {return 0}
-        dhigh {return 1}
-        dtog - delow {return [expr {$k % 2}]}
+        d_low - de_low_static {return 0}
+        d_high {return 1}
+        d_toggling - de_low {return [expr {$k % 2}]}
     }
     error "unknown mode $mode"
 }
 
 proc energy::enable_level {mode k} {
-    expr {$mode in {delow delow_static} && $k >= 2 ? 0 : 1}
+    expr {$mode in {de_low de_low_static} && $k >= 2 ? 0 : 1}
 }
 
 # Q after each edge, by the enable flop's function
@@ -251,7 +249,7 @@ proc energy::number {value} {
 
 # Charge meter on a source: 1 V across the 1 pF is 1 pC taken from the circuit.
 # ngspice takes a backward Euler step after each ramp corner, so .meas integ
-# of the current misses a few percent; the meter integrates as the circuit does.
+# of the current misses a few percent. The meter integrates as the circuit does.
 proc energy::meter {source} {
     list "f$source 0 meter_$source $source 1" "c$source meter_$source 0 1p" \
         "r$source meter_$source 0 1e15" ".ic v(meter_$source)=0"
@@ -262,7 +260,7 @@ proc energy::metered {values name} {
     expr {-([dict get $values ${name}_end] - [dict get $values ${name}_start]) * 1e-12}
 }
 
-# deck for one mode; returns the deck and what the figures need
+# deck and figure facts for one mode
 proc energy::energy_deck {cell ports netlists header vdd corner mode slew load} {
     variable period
     variable cycles
@@ -353,8 +351,8 @@ proc energy::ngspice {folder name deck} {
     return $output
 }
 
-# "name = value" lines of .meas; every name asked for must be there, and only
-# those in optional may fail
+# "name = value" lines of .meas
+# Every name asked for must be there, and only those in optional may fail.
 proc energy::measures {output wanted {optional {}}} {
     set lines [split $output \n]
     foreach index [lsearch -all -regexp $lines \
@@ -392,7 +390,7 @@ proc energy::asked {deck} {
     lmap {- name} [regexp -all -inline -line {^\.meas\s+tran\s+(\w+)} $deck] {string tolower $name}
 }
 
-# Q and Q_N samples against the function; an error names the first miss
+# Q and Q_N samples against the function
 proc energy::check_function {values facts} {
     set vdd [dict get $facts vdd]
     set expected [dict get $facts expected]
@@ -435,8 +433,8 @@ proc energy::mode_figures {values facts} {
     }
     set supply [expr {$vdd * ([metered $values meter_vpwr] + [metered $values meter_vpb])}]
     set leakage [expr {-$vdd * ([dict get $values leak_vpwr] + [dict get $values leak_vpb])}]
-    set loadcv2 [expr {$rises * [dict get $facts load] * $vdd * $vdd}]
-    set internal [expr {($supply - $leakage * [dict get $facts seconds] - $loadcv2) / $cycles}]
+    set load_energy [expr {$rises * [dict get $facts load] * $vdd * $vdd}]
+    set internal [expr {($supply - $leakage * [dict get $facts seconds] - $load_energy) / $cycles}]
     set inputs 0.0
     foreach port {D DE} {
         if {[dict exists $charge $port]} {
@@ -448,7 +446,7 @@ proc energy::mode_figures {values facts} {
         leakage $leakage \
         clock_pin [expr {$vdd * [dict get $charge CLK] / $cycles}] \
         inputs $inputs \
-        internal [expr {$internal + ([dict get $facts mode] in {dtog delow} ? $inputs : 0)}]]
+        internal [expr {$internal + ([dict get $facts mode] in {d_toggling de_low} ? $inputs : 0)}]]
     dict for {sense edge} [dict get $facts edges] {
         dict set figures tcq_$sense [dict get $values tcq_$sense]
     }
@@ -462,7 +460,7 @@ proc energy::run_mode {cell ports netlists header vdd corner mode slew load fold
 }
 
 # Edge times of a capture trial. A setup trial keeps the 4 ns clock it has
-# always had; a hold trial stretches its phases to the clock ramp, so that
+# always had. A hold trial stretches its phases to the clock ramp, so that
 # the slowest ramp still leaves the high phase to settle in.
 proc energy::capture_timing {kind clock_slew} {
     # a settled run leaves 1 ns more for the reset pulse to recover
@@ -485,7 +483,7 @@ proc energy::capture_timing {kind clock_slew} {
 
 # Deck for one capture trial: edge A stores the old level and edge B the
 # captured one. In a setup trial D takes the captured level OFFSET before
-# edge B; in a hold trial D holds it from the low phase and leaves it OFFSET
+# edge B. In a hold trial D holds it from the low phase and leaves it OFFSET
 # after edge B. The sense is that of D's change around edge B. The run goes
 # on 0.1 ns past the last sample, because ngspice may stop just short of its
 # stop time and then has no value there.
@@ -558,7 +556,7 @@ proc energy::capture_trial {values captured vdd} {
     dict get $values q_time
 }
 
-# one trial in a search; the count names its files
+# one trial in a search, its files named by the count
 proc energy::capture_try {search offset} {
     dict with search {
         set deck [capture_deck $cell $ports $netlists $header $vdd $corner $kind $sense $offset $slew $clock_slew]
@@ -669,18 +667,18 @@ proc energy::measure {cell netlists corner folder args} {
             }
         }
     }
-    if {"dlow" in $modes} {
-        dict set result clock_pin [dict get $result clock_pin_dlow]
-        dict set result clk_cap [expr {[dict get $result clock_pin_dlow] / ($vdd * $vdd)}]
+    if {"d_low" in $modes} {
+        dict set result clock_pin [dict get $result clock_pin_d_low]
+        dict set result clk_cap [expr {[dict get $result clock_pin_d_low] / ($vdd * $vdd)}]
     }
-    if {"dlow" in $modes && "dhigh" in $modes} {
+    if {"d_low" in $modes && "d_high" in $modes} {
         dict set result total_clock [expr {max( \
-            [dict get $result clock_pin_dlow] + [dict get $result internal_dlow], \
-            [dict get $result clock_pin_dhigh] + [dict get $result internal_dhigh])}]
+            [dict get $result clock_pin_d_low] + [dict get $result internal_d_low], \
+            [dict get $result clock_pin_d_high] + [dict get $result internal_d_high])}]
     }
-    if {"delow_static" in $modes} {
-        dict set result total_clock_delow [expr {[dict get $result clock_pin_delow_static] \
-            + [dict get $result internal_delow_static]}]
+    if {"de_low_static" in $modes} {
+        dict set result total_clock_de_low [expr {[dict get $result clock_pin_de_low_static] \
+            + [dict get $result internal_de_low_static]}]
     }
     foreach kind {setup hold} {
         if {[dict get $options -$kind]} {
@@ -773,14 +771,14 @@ proc energy::miss {ratio} {
 
 # the figures a ratio compares, from one circuit's figures
 proc energy::compared {figures} {
-    foreach name {total_clock internal_dtog tcq_rise tcq_fall setup_rise setup_fall} {
+    foreach name {total_clock internal_d_toggling tcq_rise tcq_fall setup_rise setup_fall} {
         if {![dict exists $figures $name]} {
             error "figure $name is missing"
         }
     }
     dict create \
         total [dict get $figures total_clock] \
-        toggling [dict get $figures internal_dtog] \
+        toggling [dict get $figures internal_d_toggling] \
         tcq [expr {max([dict get $figures tcq_rise], [dict get $figures tcq_fall])}] \
         setup [expr {max([dict get $figures setup_rise], [dict get $figures setup_fall])}]
 }
@@ -914,7 +912,7 @@ proc energy::report {figures areas command commit} {
                 continue
             }
             set row [list [short $circuit] [format %.2f [dict get $areas $circuit]]]
-            foreach name {clock_pin internal_dlow internal_dhigh internal_dtog internal_delow total_clock clk_cap \
+            foreach name {clock_pin internal_d_low internal_d_high internal_d_toggling internal_de_low total_clock clk_cap \
                     tcq_rise tcq_fall setup_rise setup_fall} {
                 if {![dict exists $figures $key $name]} {
                     lappend row -
@@ -967,7 +965,7 @@ proc energy::signoff {cell corner folder header netlist} {
     set kit_netlists [lmap name [kit_cells] {file join $kit $name.spice}]
     exec signoff extract [file join $root signoff ibrel.toml] {*}[kit_cells] \
         --to $kit --out [file join $folder extract] > [file join $folder extract.log] 2>@1
-    set options [list -header $header -modes {dlow dhigh} -setup 0]
+    set options [list -header $header -modes {d_low d_high} -setup 0]
     set ours [dict get [measure $cell [list $netlist] $corner [file join $folder $cell] {*}$options] total_clock]
     set lines [list [format "total_clock = %.4f" $ours]]
     foreach twin [twins_of $cell] {

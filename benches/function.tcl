@@ -1,6 +1,5 @@
-# Run a function deck on a schematic netlist and hold each sample of Q within
-# 10% of VDD of the rail that the deck's "* expect" line gives. With a third
-# argument, a saved ngspice output is judged instead of running ngspice.
+# Function bench: each sample of Q within 10% of VDD of the rail that the
+# deck's "* expect" line gives.
 
 if {[llength $argv] ni {2 3}} {
     puts stderr "usage: tclsh benches/function.tcl DECK NETLIST ?OUTPUT?"

@@ -1,7 +1,5 @@
-# Write a yosys JSON netlist of kit cells as one SPICE subcircuit. Each cell's
-# nodes follow the port order of its extracted .subckt line, and its supplies
-# join the subcircuit's. A constant bit fails, since a real flow ties it with a
-# cell.
+# A yosys netlist of kit cells as one SPICE subcircuit on the extracted
+# cells. A constant bit fails, since a real flow ties it with a cell.
 
 package require json
 

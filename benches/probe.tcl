@@ -1,9 +1,7 @@
 # Short pulses, reset removal and hold under a slow clock, for the enable
 # cells beside their kit twins on the energy bench's netlists and stimulus.
-# Each figure is the limit that a bisection finds between a setting at which
-# the circuit fails and one at which it works: the shortest CLK or RESET_B
-# pulse, the earliest RESET_B release after a CLK edge that the edge still
-# obeys, or the hold time of a falling D.
+# Each figure is a limit that a bisection brackets between a setting at which
+# the circuit fails and one at which it works.
 
 source [file join [file dirname [file normalize [info script]]] energy.tcl]
 
@@ -117,8 +115,8 @@ proc probe::stimulus {definition ports vdd setting sense} {
             set expected $new
         }
         reset {
-            # edge A loads 1; CLK and DE take their levels, then RESET_B
-            # falls for the given width
+            # Edge A loads 1, CLK and DE take their levels, and then RESET_B
+            # falls for the given width.
             set clock [dict get $definition clock]
             set clock_events [list $edge 1]
             if {!$clock} {
@@ -133,7 +131,7 @@ proc probe::stimulus {definition ports vdd setting sense} {
         }
         removal {
             # RESET_B holds Q at 0 through the edge and is released the
-            # given time after it; a working trial keeps Q at 0
+            # given time after it. A working trial keeps Q at 0.
             set edge [expr {2 * $first_edge}]
             dict set levels RESET_B 0
             dict set events CLK [list $edge 1]
@@ -176,7 +174,7 @@ proc probe::works {level expected} {
 }
 
 # Bisect between a failing and a working setting, at most most_trials
-# trials after the two ends; an end that does not behave so is an error.
+# trials after the two ends. An end that does not behave so is an error.
 proc probe::bisect {search sense} {
     variable resolution
     variable most_trials
@@ -239,7 +237,7 @@ proc probe::read_result {path name} {
 }
 
 # Rows {cell condition figure ours twin theirs} and the misses among them, the
-# circuits a cell is worse than; every figure is better when smaller.
+# circuits a cell is worse than. Every figure is better when smaller.
 proc probe::compare {results} {
     variable cases
     variable twins

@@ -1,9 +1,5 @@
-# Topology study bench. It runs each candidate of the lc and enable studies,
-# and the kit twin beside it, on schematic netlists: the energy bench's
-# figures with setup and hold at tt and ss, function at the process, supply
-# and temperature extremes, hold and race-through with a slow clock at ff,
-# and a mismatch margin for every ratioed or charge-shared node. The report
-# step keeps or rejects each candidate and picks one for each study.
+# Topology study bench. It judges the candidate circuits of the next cells
+# beside their kit twins on schematic netlists, and picks one for each study.
 
 source [file join [file dirname [file normalize [info script]]] energy.tcl]
 
@@ -120,9 +116,9 @@ proc study::measure {circuit corner folder netlists} {
         return [list miss [lindex $result 1]]
     }
     set ports [energy::ports $circuit $netlists]
-    set modes {dlow dhigh dtog}
+    set modes {d_low d_high d_toggling}
     if {"DE" in $ports} {
-        lappend modes delow delow_static
+        lappend modes de_low de_low_static
     }
     try {
         set figures [energy::measure $circuit $netlists $corner $folder -modes $modes -setup 1 -hold 1 -settle 1]
@@ -133,7 +129,7 @@ proc study::measure {circuit corner folder netlists} {
     return $figures
 }
 
-# Ideal function at sample times. EVENTS is {time pin level ...}; the state
+# Ideal function at sample times. EVENTS is {time pin level ...}. The state
 # takes D at a rising CLK edge while DE is high and no asynchronous pin is
 # low, RESET_B clears it and SET_B sets it, SET_B winning when both are low
 # as in the kit's dfbbp_1.
@@ -234,7 +230,7 @@ proc study::race_sequence {ports} {
     dict create firsts $firsts events $events samples $samples stop 85e-9 clock_slew $study::slow_clock
 }
 
-# deck for a sequence; returns the deck and the expected samples
+# deck and expected samples for a sequence
 proc study::sequence_deck {circuit ports netlists header vdd corner title sequence} {
     dict with sequence {}
     set expected [model $ports $firsts $events $samples]
@@ -296,14 +292,14 @@ proc study::run_sequence {circuit ports netlists header vdd corner title sequenc
 }
 
 # Function at one condition: the energy bench's toggling and disabled modes,
-# whose every edge is checked, and the async sequence. A miss is a result;
-# a simulator failure is an error.
+# whose every edge is checked, and the async sequence. A miss is a result,
+# and a simulator failure is an error.
 proc study::function {circuit condition folder netlists} {
     set header [energy::header $condition]
     set vdd [energy::supply $header]
     set ports [energy::ports $circuit $netlists]
     set energy::settle 1
-    set modes [expr {"DE" in $ports ? {dtog delow} : {dtog}}]
+    set modes [expr {"DE" in $ports ? {d_toggling de_low} : {d_toggling}}]
     foreach mode $modes {
         lassign [energy::energy_deck $circuit $ports $netlists $header $vdd $condition $mode \
             $energy::slew $energy::load] deck facts
@@ -367,7 +363,7 @@ proc study::mismatch_header {condition} {
     regsub -line {^\.option seed=\d+$} $header ".option seed=$study::seed"
 }
 
-# one deck with a sample per instance; returns the deck and the measure names
+# one deck with a sample per instance, and its measure names
 proc study::margin_deck {circuit node condition netlist} {
     variable samples
     set definition [dict get $study::nodes $circuit $node]
@@ -692,23 +688,23 @@ proc study::read_slow {path} {
 
 # figures compared between a candidate and its twin, from energy figures
 proc study::summary {figures} {
-    foreach name {total_clock internal_dlow internal_dhigh internal_dtog tcq_rise tcq_fall
+    foreach name {total_clock internal_d_low internal_d_high internal_d_toggling tcq_rise tcq_fall
             setup_rise setup_fall hold_rise hold_fall transistors} {
         if {![dict exists $figures $name]} {
             error "figure $name is missing"
         }
     }
     dict with figures {}
-    set static [expr {max($internal_dlow, $internal_dhigh)}]
+    set static [expr {max($internal_d_low, $internal_d_high)}]
     set summary [dict create total $total_clock \
-        activity [expr {(1 - $study::activity) * $static + $study::activity * $internal_dtog}] \
-        toggling $internal_dtog \
+        activity [expr {(1 - $study::activity) * $static + $study::activity * $internal_d_toggling}] \
+        toggling $internal_d_toggling \
         tcq [expr {max($tcq_rise, $tcq_fall)}] \
         window [expr {max($setup_rise + $hold_fall, $setup_fall + $hold_rise)}] \
         transistors $transistors sites [sites $transistors]]
-    if {[dict exists $figures total_clock_delow]} {
-        dict set summary disabled [dict get $figures total_clock_delow]
-        dict set summary disabled_toggling [dict get $figures internal_delow]
+    if {[dict exists $figures total_clock_de_low]} {
+        dict set summary disabled [dict get $figures total_clock_de_low]
+        dict set summary disabled_toggling [dict get $figures internal_de_low]
     }
     return $summary
 }

@@ -1,7 +1,6 @@
-# Write a timing-free Liberty view of the Ibrel cells for the block's flow.
-# Pins, directions, area and supplies come from each cell's LEF, and the
-# register function from the table below. The view has no delay, constraint,
-# capacitance or power figure, so the block's timing is not judged with it.
+# Timing-free Liberty view of the Ibrel cells for the block's flow. It has no
+# delay, constraint, capacitance or power, so the block's timing is not judged
+# with it.
 
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh block/stub_lib.tcl OUT.lib CELL.lef ..."

@@ -1,8 +1,6 @@
-# ibrel_edfbbp_1: rising-edge flop with data enable and asynchronous set and
-# reset, reset dominant. Left to right: DE and D inverters with the enable
-# mux, the clock buffers, the master latch, the slave latch and the three
-# output inverters. Split gates carry the n half's contact at the low level
-# and the p half's at the high.
+# ibrel_edfbbp_1
+# Split gates carry the n half's contact at the low level and the p half's at
+# the high.
 
 namespace eval ::ibrel::draw {
     set cols "$enable_columns
@@ -42,19 +40,21 @@ namespace eval ::ibrel::draw {
 
     enable_front
 
-    # master forward NAND of ma and SET_B; mb joins the feedback on li at the low level
+    # master forward NAND of ma and SET_B
+    # mb joins the feedback on li at the low level.
     gate_pad c11 "" $hi v
-    li $x(c11) $hi $x(c11) [y 3]
-    mcon $x(c11) [y 3]
-    m1 $x(c3) [y 3] $x(c11) [y 3]
+    li $x(c11) $hi $x(c11) [track 3]
+    mcon $x(c11) [track 3]
+    m1 $x(c3) [track 3] $x(c11) [track 3]
     li $x(c12) 2.2 $x(c12) $lo
     li $x(c8) $lo $x(c14) $lo
     gate_pad c13 "" $hi v
-    li $x(c13) $hi $x(c13) [y 3]
-    mcon $x(c13) [y 3]
+    li $x(c13) $hi $x(c13) [track 3]
+    mcon $x(c13) [track 3]
     li $x(c14) 0.5 $x(c14) 1.85 $x(c15) 1.85 $x(c15) 2.2
 
-    # slave input gate; its p half reaches the ckb track left of c15
+    # slave input gate
+    # Its p half reaches the ckb track left of c15.
     crossed_gate e2 [expr {$x(c15) - 0.34 - $x(e2)}] 1.88
     spine e3
 
@@ -63,40 +63,40 @@ namespace eval ::ibrel::draw {
     li $x(e3) 1.85 $x(e5) 1.85 $x(e5) $lo
     mcon $x(e5) $lo
     gate_pad e6 "" $hi v
-    li $x(e6) $hi $x(e6) [y 4]
-    mcon $x(e6) [y 4] v
+    li $x(e6) $hi $x(e6) [track 4]
+    mcon $x(e6) [track 4] v
     gate_pad e8 "" $hi v
-    li $x(e8) $hi $x(e8) [y 3]
-    mcon $x(e8) [y 3]
-    m1 $x(c13) [y 3] $x(e8) [y 3]
+    li $x(e8) $hi $x(e8) [track 3]
+    mcon $x(e8) [track 3]
+    m1 $x(c13) [track 3] $x(e8) [track 3]
     li $x(e9) 2.2 $x(e9) $lo
     mcon $x(e9) $lo
 
     # slave forward NAND of sa and RESET_B
     gate_pad e11 "" $lo v
-    li $x(e11) $lo $x(e11) [y 0]
-    mcon $x(e11) [y 0] v
-    m1 $x(c6) [y 0] $x(e11) [y 0]
+    li $x(e11) $lo $x(e11) [track 0]
+    mcon $x(e11) [track 0] v
+    m1 $x(c6) [track 0] $x(e11) [track 0]
     gate_pad e13 "" $lo v
     mcon $x(e13) $lo
     m1 $x(e5) $lo $x(e13) $lo
     li $x(e14) 0.5 $x(e14) 1.85 $x(e12) 1.85 $x(e12) 2.2
-    mcon $x(e12) [y 4] v
-    m1 $x(b4) [y 4] $x(e12) [y 4]
+    mcon $x(e12) [track 4] v
+    m1 $x(b4) [track 4] $x(e12) [track 4]
 
     # output inverters, the wide ones contacted between their diffusions
-    set xq [expr {$x(o2) - 0.13}]
-    set xn [expr {$x(o7) - 0.13}]
-    set xv [expr {$x(e14) + 0.2}]
-    pcon $xq 1.165
-    mcon $xq 1.165
+    set q_gate [expr {$x(o2) - 0.13}]
+    set qn_gate [expr {$x(o7) - 0.13}]
+    set sb_riser [expr {$x(e14) + 0.2}]
+    pcon $q_gate 1.165
+    mcon $q_gate 1.165
     gate_pad o5 "" 1.165 v
     mcon $x(o5) 1.165
-    m1 $x(e12) [y 4] $xv [y 4] $xv 1.165 $x(o5) 1.165
+    m1 $x(e12) [track 4] $sb_riser [track 4] $sb_riser 1.165 $x(o5) 1.165
     spine o3
     spine o4
-    pcon $xn 1.165
-    li $x(o4) 1.6 $xn 1.6 $xn 1.165
+    pcon $qn_gate 1.165
+    li $x(o4) 1.6 $qn_gate 1.6 $qn_gate 1.165
     spine o8
 
     # clock tracks
@@ -106,9 +106,8 @@ namespace eval ::ibrel::draw {
 # ports in the kit's order
 namespace eval ::ibrel::draw {
     enable_pins
-    set h 0.085
-    pin SET_B locali [expr {$x(c13) - $h}] 1.35 [expr {$x(c13) + $h}] 1.75 5 input signal
+    li_pin SET_B $x(c13) 1.35 1.75 5 input signal
     supply_ports 6
-    pin Q locali [expr {$x(o3) - $h}] 0.5 [expr {$x(o3) + $h}] 2.2 10 output signal
-    pin Q_N locali [expr {$x(o8) - $h}] 0.5 [expr {$x(o8) + $h}] 2.2 11 output signal
+    li_pin Q $x(o3) 0.5 2.2 10 output signal
+    li_pin Q_N $x(o8) 0.5 2.2 11 output signal
 }

@@ -1,7 +1,6 @@
-# ibrel_edfrtp_1: rising-edge flop with data enable and asynchronous reset.
-# Left to right: DE and D inverters with the enable mux, the clock buffers,
-# the master latch, the slave latch and the output inverter. Split gates
-# carry the n half's contact at the low level and the p half's at the high.
+# ibrel_edfrtp_1
+# Split gates carry the n half's contact at the low level and the p half's at
+# the high.
 
 namespace eval ::ibrel::draw {
     set cols "$enable_columns
@@ -34,54 +33,53 @@ namespace eval ::ibrel::draw {
     # master latch, forward inverter
     li $x(c8) $lo $x(c12) $lo
     gate_pad c11 "" $hi v
-    li $x(c11) $hi $x(c11) [y 3]
-    mcon $x(c11) [y 3]
-    m1 $x(c3) [y 3] $x(c11) [y 3]
+    li $x(c11) $hi $x(c11) [track 3]
+    mcon $x(c11) [track 3]
+    m1 $x(c3) [track 3] $x(c11) [track 3]
     spine c12
-    set xm [expr {$x(c12) + 0.1}]
-    li $x(c12) [y 3] $xm [y 3]
-    mcon $xm [y 3]
+    set mb_hop [expr {$x(c12) + 0.1}]
+    li $x(c12) [track 3] $mb_hop [track 3]
+    mcon $mb_hop [track 3]
 
     # slave latch
     spine e1
-    mcon $x(e1) [y 3]
-    m1 $xm [y 3] $x(e1) [y 3]
+    mcon $x(e1) [track 3]
+    m1 $mb_hop [track 3] $x(e1) [track 3]
     crossed_gate e2 [expr {$x(e1) - 0.34 - $x(e2)}] 1.85
     spine e3
-    mcon $x(e3) [y 3]
+    mcon $x(e3) [track 3]
     split_gate e4
     gate_pad e6 "" $hi v
-    li $x(e6) $hi $x(e6) [y 4]
-    mcon $x(e6) [y 4]
+    li $x(e6) $hi $x(e6) [track 4]
+    mcon $x(e6) [track 4]
     gate_pad e8 "" $lo v
-    li $x(e8) $lo $x(e9) $lo $x(e9) [y 0]
+    li $x(e8) $lo $x(e9) $lo $x(e9) [track 0]
     rect locali $x(e8) 0.765 $x(e9) $lo
-    mcon $x(e9) [y 0]
-    mcon $x(e9) [y 4]
+    mcon $x(e9) [track 0]
+    mcon $x(e9) [track 4]
     gate_pad e10 "" $hi v
-    li $x(e10) $hi $x(e10) [y 3]
-    mcon $x(e10) [y 3]
-    m1 $x(e3) [y 3] $x(e10) [y 3]
-    set xv [expr {$x(e11) + 0.04}]
-    mcon $xv [y 0] v
-    m1 $x(b4) [y 4] $xv [y 4] $xv [y 0]
+    li $x(e10) $hi $x(e10) [track 3]
+    mcon $x(e10) [track 3]
+    m1 $x(e3) [track 3] $x(e10) [track 3]
+    set sb_riser [expr {$x(e11) + 0.04}]
+    mcon $sb_riser [track 0] v
+    m1 $x(b4) [track 4] $sb_riser [track 4] $sb_riser [track 0]
 
     # output inverter, contacted between the diffusions of its wide devices
-    set xq [expr {$x(e13) - 0.13}]
-    pcon $xq 1.165
-    mcon $xq 1.165
-    m1 $xv 1.165 $xq 1.165
+    set q_gate [expr {$x(e13) - 0.13}]
+    pcon $q_gate 1.165
+    mcon $q_gate 1.165
+    m1 $sb_riser 1.165 $q_gate 1.165
     spine e14
 
     # clock and reset tracks
     clock_tracks e4
-    m1 $x(c6) [y 0] $x(e9) [y 0]
+    m1 $x(c6) [track 0] $x(e9) [track 0]
 }
 
 # ports in the kit's order
 namespace eval ::ibrel::draw {
     enable_pins
-    set h 0.085
     supply_ports 5
-    pin Q locali [expr {$x(e14) - $h}] 0.5 [expr {$x(e14) + $h}] 2.2 9 output signal
+    li_pin Q $x(e14) 0.5 2.2 9 output signal
 }

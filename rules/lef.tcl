@@ -70,8 +70,8 @@ proc ::ibrel::lef::read {path} {
     list $cell $size $site $pins
 }
 
-# Width of a cell in sites; an error for a cell off the site grid, on another
-# site, or wider than the template allows.
+# Width of a cell in sites. A cell off the site grid, on another site or wider
+# than the template allows is an error.
 proc ::ibrel::lef::sites {path} {
     variable site
     variable max_sites

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set temp [makeDirectory energy]
-set saved_output [file join $cases energy_dtog.out]
+set saved_output [file join $cases energy_d_toggling.out]
 set stub [file join $cases energy_cell.spice]
 set kit_cell sky130_fd_sc_hd__edfxtp_1
 set tt tt_025C_1v80
@@ -12,10 +12,10 @@ set tt tt_025C_1v80
 source [file join $root tests helpers.tcl]
 source [file join $root benches energy.tcl]
 
-# facts of the saved dtog run, rebuilt from the same stimulus
+# facts of the saved d_toggling run, rebuilt from the same stimulus
 proc saved_facts {} {
     set ports [energy::ports $::kit_cell [list $::stub]]
-    lassign [energy::energy_deck $::kit_cell $ports [list $::stub] ".param vdd=1.8" 1.8 $::tt dtog \
+    lassign [energy::energy_deck $::kit_cell $ports [list $::stub] ".param vdd=1.8" 1.8 $::tt d_toggling \
         $energy::slew $energy::load] deck facts
     list $deck $facts
 }
@@ -32,7 +32,7 @@ proc saved_figures {name line} {
     energy::mode_figures [energy::measures $text [energy::asked $deck]] $facts
 }
 
-proc fj {figures name} {
+proc femtojoules {figures name} {
     format %.2f [expr {[dict get $figures $name] * 1e15}]
 }
 
@@ -41,7 +41,7 @@ proc toggling {load} {
     variable toggling_runs
     if {![info exists toggling_runs($load)]} {
         set toggling_runs($load) [energy::measure $::kit_cell [list [kit_netlist]] $::tt \
-            [file join $::temp load$load] -modes dtog -setup 0 -load $load]
+            [file join $::temp load$load] -modes d_toggling -setup 0 -load $load]
     }
     return $toggling_runs($load)
 }
@@ -60,7 +60,7 @@ proc kit_netlist {} {
 
 test energy-1.1 {saved output gives the figures of its run} -body {
     set figures [saved_figures "" ""]
-    list [fj $figures internal] [fj $figures clock_pin] [format %.1f [expr {[dict get $figures tcq_rise] * 1e12}]]
+    list [femtojoules $figures internal] [femtojoules $figures clock_pin] [format %.1f [expr {[dict get $figures tcq_rise] * 1e12}]]
 } -result {100.12 6.60 387.0}
 
 test energy-1.2 {missing measure fails} -body {
@@ -91,7 +91,7 @@ test energy-2.1 {Q at 0.91 VDD for a 1 passes} -body {
 
 test energy-2.2 {Q at 0.89 VDD for a 1 fails} -body {
     saved_figures q_4 "q_4 = 1.602"
-} -returnCodes error -result {Q does not follow the function in mode dtog: 1.602 V after edge 3 where 1 is expected}
+} -returnCodes error -result {Q does not follow the function in mode d_toggling: 1.602 V after edge 3 where 1 is expected}
 
 test energy-2.3 {Q at 0.09 VDD for a 0 passes} -body {
     dict exists [saved_figures q_5 "q_5 = 0.162"] internal
@@ -99,12 +99,12 @@ test energy-2.3 {Q at 0.09 VDD for a 0 passes} -body {
 
 test energy-2.4 {Q at 0.11 VDD for a 0 fails} -body {
     saved_figures q_5 "q_5 = 0.198"
-} -returnCodes error -result {Q does not follow the function in mode dtog: 0.198 V after edge 4 where 0 is expected}
+} -returnCodes error -result {Q does not follow the function in mode d_toggling: 0.198 V after edge 4 where 0 is expected}
 
 test energy-2.5 {a circuit whose Q stays low with D high gives no energy} -body {
     energy::measure energy_capacitor [list [file join $::cases energy_capacitor.spice]] $::tt \
-        [file join $::temp stuck] -modes dhigh -setup 0
-} -returnCodes error -match glob -result {Q does not follow the function in mode dhigh: * V after edge 0 where 1 is expected}
+        [file join $::temp stuck] -modes d_high -setup 0
+} -returnCodes error -match glob -result {Q does not follow the function in mode d_high: * V after edge 0 where 1 is expected}
 
 # misses and the worst corner
 
@@ -138,7 +138,7 @@ test energy-3.7 {no miss where every corner is under 1.0} -body {
 } -result {}
 
 test energy-3.8 {an Ibrel cell without figures at a benched corner fails} -body {
-    set twin {total_clock 50 internal_dtog 90 tcq_rise 400 tcq_fall 410 setup_rise 100 setup_fall 200}
+    set twin {total_clock 50 internal_d_toggling 90 tcq_rise 400 tcq_fall 410 setup_rise 100 setup_fall 200}
     energy::ratios [dict create {sky130_fd_sc_hd__edfxtp_1 tt_025C_1v80} $twin] {}
 } -returnCodes error -result {no figures for ibrel_edfrtp_1 at tt_025C_1v80}
 
@@ -169,28 +169,28 @@ test energy-4.6 {corner names read as the kit's} -body {
 } -result {{name ss_100C_1v60 process ss temp 100 vdd 1.6} {name ff_n40C_1v95 process ff temp -40 vdd 1.95}}
 
 test energy-4.7 {a ratio figure missing from a circuit fails} -body {
-    energy::compared {total_clock 50 internal_dtog 90 tcq_rise 400 tcq_fall 410 setup_rise 100}
+    energy::compared {total_clock 50 internal_d_toggling 90 tcq_rise 400 tcq_fall 410 setup_rise 100}
 } -returnCodes error -result {figure setup_fall is missing}
 
 # hand checks
 
 test energy-5.1 {2 fF on CLK takes C VDD^2 a cycle and reads 2 fF, within 2%} -body {
     set figures [energy::measure energy_capacitor [list [file join $cases energy_capacitor.spice]] $tt \
-        [file join $temp capacitor] -modes dlow -setup 0]
+        [file join $temp capacitor] -modes d_low -setup 0]
     set expected [expr {2e-15 * 1.8 * 1.8 * 1e15}]
     puts [format "capacitor: clock pin %.3f fJ for %.3f, CLK %.3f fF" [dict get $figures clock_pin] $expected \
         [dict get $figures clk_cap]]
     list [expr {abs([dict get $figures clock_pin] / $expected - 1) < 0.02}] \
         [expr {abs([dict get $figures clk_cap] / 2.0 - 1) < 0.02}] \
-        [expr {abs([dict get $figures internal_dlow]) < 0.01}]
+        [expr {abs([dict get $figures internal_d_low]) < 0.01}]
 } -result {1 1 1}
 
 test energy-5.2 {10 fF less 5 fF on Q: raw within 3% of 5 fF VDD^2/2, internal within 1 fJ} -body {
     set small [toggling 5e-15]
     set large [toggling 10e-15]
     set expected [expr {5e-15 * 1.8 * 1.8 / 2 * 1e15}]
-    set raw [expr {[dict get $large raw_dtog] - [dict get $small raw_dtog]}]
-    set internal [expr {[dict get $large internal_dtog] - [dict get $small internal_dtog]}]
+    set raw [expr {[dict get $large raw_d_toggling] - [dict get $small raw_d_toggling]}]
+    set internal [expr {[dict get $large internal_d_toggling] - [dict get $small internal_d_toggling]}]
     puts [format "load: raw %.3f fJ for %.3f, internal %.3f fJ" $raw $expected $internal]
     list [expr {abs($raw / $expected - 1) < 0.03}] [expr {abs($internal) < 1.0}]
 } -result {1 1}
@@ -210,13 +210,13 @@ test energy-5.3 {clock to Q within 2 ps of a deck written by hand} -body {
 test energy-5.6 {2 fF more on D adds 2 fF VDD^2/2 a cycle of D toggling within 3%} -body {
     set bare [toggling 5e-15]
     set loaded [energy::measure energy_dcap [list [kit_netlist] [file join $cases energy_dcap.spice]] $tt \
-        [file join $temp dcap] -modes dtog -setup 0]
+        [file join $temp dcap] -modes d_toggling -setup 0]
     set expected [expr {2e-15 * 1.8 * 1.8 / 2 * 1e15}]
     puts [format "D capacitor: inputs %.3f fJ and internal %.3f fJ more, for %.3f" \
-        [expr {[dict get $loaded inputs_dtog] - [dict get $bare inputs_dtog]}] \
-        [expr {[dict get $loaded internal_dtog] - [dict get $bare internal_dtog]}] $expected]
-    list [expr {abs(([dict get $loaded inputs_dtog] - [dict get $bare inputs_dtog]) / $expected - 1) < 0.03}] \
-        [expr {abs(([dict get $loaded internal_dtog] - [dict get $bare internal_dtog]) / $expected - 1) < 0.03}]
+        [expr {[dict get $loaded inputs_d_toggling] - [dict get $bare inputs_d_toggling]}] \
+        [expr {[dict get $loaded internal_d_toggling] - [dict get $bare internal_d_toggling]}] $expected]
+    list [expr {abs(([dict get $loaded inputs_d_toggling] - [dict get $bare inputs_d_toggling]) / $expected - 1) < 0.03}] \
+        [expr {abs(([dict get $loaded internal_d_toggling] - [dict get $bare internal_d_toggling]) / $expected - 1) < 0.03}]
 } -result {1 1}
 
 # setup of D in the kit Liberty at 10 ps slews, in ps

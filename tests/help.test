@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# targets named as `make TARGET` in a text; a bare `make` is the default goal
+# targets named as `make TARGET` in a text, a bare `make` being the default goal
 proc named_targets {text} {
     set targets {}
     foreach {- target} [regexp -all -inline {`make(?: ([a-z][a-z-]*))?`} $text] {

@@ -22,7 +22,7 @@ proc figures {total toggling {transistors 36} {disabled ""}} {
 }
 
 # Results in which every candidate works, spends half its twin's clock
-# energy and has no ratioed node; a test changes what it looks at.
+# energy and has no ratioed node. A test changes what it looks at.
 proc synthetic {} {
     set data [dict create]
     foreach circuit [study::listing circuits] {
@@ -185,7 +185,7 @@ test study-4.4 {the first sample that misses is named, with Q_N} -body {
         [study::sequence_miss {q_1 1.8 qn_1 0 q_2 0 qn_2 1.5} $expected {Q Q_N} 1.8]
 } -result {{} {Q_N is 1.500 V at 2.0 ns where 1 is expected}}
 
-# The kit's dfbbp_1 passes the async sequence; with SET_B and RESET_B
+# The kit's dfbbp_1 passes the async sequence. With SET_B and RESET_B
 # swapped on its ports, the deliberate test bug below, it must fail.
 proc kit_dfbbp {swapped} {
     set text [slurp [file join [::ibrel::library::kit] libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
@@ -331,7 +331,7 @@ test study-6.1 {sites at the kit's dfbbp_1 density, and its transistor count} -b
 } -result {40 26 27}
 
 test study-6.2 {the summary's activity mix and setup plus hold window, by hand} -body {
-    set figures {total_clock 10.0 internal_dlow 6.0 internal_dhigh 8.0 internal_dtog 48.0 tcq_rise 300.0
+    set figures {total_clock 10.0 internal_d_low 6.0 internal_d_high 8.0 internal_d_toggling 48.0 tcq_rise 300.0
         tcq_fall 350.0 setup_rise 100.0 setup_fall 150.0 hold_rise -20.0 hold_fall -60.0 transistors 40}
     set summary [study::summary $figures]
     list [format %.2f [dict get $summary activity]] [dict get $summary window] [dict get $summary tcq]
@@ -339,7 +339,7 @@ test study-6.2 {the summary's activity mix and setup plus hold window, by hand} 
 
 test study-6.3 {a figure missing from the summary fails} -body {
     study::summary {total_clock 10}
-} -returnCodes error -result {figure internal_dlow is missing}
+} -returnCodes error -result {figure internal_d_low is missing}
 
 # schematic drawer
 

@@ -1,6 +1,5 @@
-# ibrel_edfbbp_1: rising-edge flop with data enable and asynchronous set and
-# reset, reset dominant: with SET_B and RESET_B both low Q is 0 and Q_N is 1.
-# The mux and the master's clocking are those of ibrel_edfrtp_1; SET_B acts
+# ibrel_edfbbp_1, reset dominant
+# The mux and the master's clocking are those of ibrel_edfrtp_1. SET_B acts
 # through the master's forward NAND and the slave's feedback.
 pins {CLK in D in DE in RESET_B in SET_B in VGND io VNB io VPB io VPWR io Q out Q_N out}
 

@@ -1,7 +1,5 @@
-# ibrel_edfrtp_1: rising-edge flop with data enable and asynchronous reset.
-# A transmission-gate mux chooses D (DE high) or the slave's state (DE low);
-# the master is open while CLK is low, and RESET_B clears both latches
-# whatever CLK does.
+# ibrel_edfrtp_1
+# RESET_B clears both latches whatever CLK does.
 pins {CLK in D in DE in RESET_B in VGND io VNB io VPB io VPWR io Q out}
 
 stage "clock buffers" {

@@ -1,6 +1,6 @@
 # Ibrel project rcfile: the kit's settings plus this folder
 
-# The kit's rcfile reads PDK_ROOT and PDK, which make exports; xschem run by
+# The kit's rcfile reads PDK_ROOT and PDK, which make exports. xschem run by
 # hand gets them from the library's kit.
 source [file join [file dirname [file dirname [file normalize [info script]]]] library.tcl]
 set env(PDK_ROOT) [file dirname [::ibrel::library::kit]]

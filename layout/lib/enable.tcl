@@ -1,5 +1,5 @@
-# Columns and wiring that the enable cells share, from the DE inverter to
-# the gate of mb in the master's clocked feedback NAND.
+# Columns and wiring that the enable cells share, up to the master's
+# clocked feedback NAND.
 
 namespace eval ::ibrel::draw {
     variable enable_columns {
@@ -35,71 +35,71 @@ proc ::ibrel::draw::enable_front {} {
     variable lo
     variable hi
 
-    # DE and D inverters, enable mux; den crosses to the other halves on a poly Z
+    # DE and D inverters and the enable mux
+    # den reaches the other halves of the mux on a poly Z.
     spine a1
-    mcon $x(a1) [y 0]
+    mcon $x(a1) [track 0]
     gate_pad a2 "" $lo v
-    li $x(a2) $lo $x(a2) [y 3]
-    mcon $x(a2) [y 1]
-    mcon $x(a2) [y 3] v
+    li $x(a2) $lo $x(a2) [track 3]
+    mcon $x(a2) [track 1]
+    mcon $x(a2) [track 3] v
     gate_pad a4 "" $hi v
     li $x(a4) 1.12 $x(a4) 1.78
     spine a5
     gate_pad b1 n 0.87
     mcon $x(b1) 0.87
-    m1 $x(a2) [y 1] $x(b1) [y 1] $x(b1) 0.87
+    m1 $x(a2) [track 1] $x(b1) [track 1] $x(b1) 0.87
     poly $x(b3) 0.595 $x(b3) 1.305 $x(b1) 1.305 $x(b1) 2.065
     pcon $x(b3) 0.87
-    li $x(b3) 0.87 $x(b3) [y 0]
-    mcon $x(b3) [y 0]
-    m1 $x(a1) [y 0] $x(b3) [y 0]
+    li $x(b3) 0.87 $x(b3) [track 0]
+    mcon $x(b3) [track 0]
+    m1 $x(a1) [track 0] $x(b3) [track 0]
     gate_pad b3 p 1.745
-    li $x(b3) 1.745 $x(b3) [y 4]
-    mcon $x(b3) [y 4] v
-    m1 $x(a2) [y 3] $x(a2) [y 4] $x(b3) [y 4]
+    li $x(b3) 1.745 $x(b3) [track 4]
+    mcon $x(b3) [track 4] v
+    m1 $x(a2) [track 3] $x(a2) [track 4] $x(b3) [track 4]
     spine b2
-    mcon $x(b2) [y 3]
+    mcon $x(b2) [track 3]
     spine b4
-    mcon $x(b4) [y 4] v
+    mcon $x(b4) [track 4] v
 
     # clock buffers
     spine d1
-    mcon $x(d1) [y 1]
+    mcon $x(d1) [track 1]
     gate_pad d2 "" $hi v
     li $x(d2) 1.1 $x(d2) 1.7
     gate_pad d4 "" $lo v
-    mcon $x(d4) [y 1]
+    mcon $x(d4) [track 1]
     spine d5
-    mcon $x(d5) [y 2]
+    mcon $x(d5) [track 2]
 
     # master input gate and clocked feedback NAND
     spine c1
-    mcon $x(c1) [y 3]
-    m1 $x(b2) [y 3] $x(c1) [y 3]
+    mcon $x(c1) [track 3]
+    m1 $x(b2) [track 3] $x(c1) [track 3]
     split_gate c2
     spine c3
-    mcon $x(c3) [y 3]
+    mcon $x(c3) [track 3]
     crossed_gate c4 0.42 1.88 v
     li $x(c5) 2.2 $x(c5) 1.825 $x(c9) 1.825 $x(c9) 2.2
     gate_pad c6 "" $lo v
-    li $x(c6) $lo $x(c6) [y 0]
-    mcon $x(c6) [y 0]
+    li $x(c6) $lo $x(c6) [track 0]
+    mcon $x(c6) [track 0]
     gate_pad c8 "" $lo v
 }
 
 # Clock tracks from the buffers to the column of the slave's clocked feedback.
 proc ::ibrel::draw::clock_tracks {last} {
     variable x
-    m1 $x(d1) [y 1] $x($last) [y 1]
-    m1 $x(d5) [y 2] $x($last) [y 2]
+    m1 $x(d1) [track 1] $x($last) [track 1]
+    m1 $x(d5) [track 2] $x($last) [track 2]
 }
 
 # CLK, D, DE and RESET_B, the first four ports of each enable cell
 proc ::ibrel::draw::enable_pins {} {
     variable x
-    set h 0.085
-    pin CLK locali [expr {$x(d2) - $h}] 1.1 [expr {$x(d2) + $h}] 1.7 1 input clock
-    pin D locali [expr {$x(a4) - $h}] 1.12 [expr {$x(a4) + $h}] 1.78 2 input signal
-    pin DE locali [expr {$x(a2) - $h}] 1.1 [expr {$x(a2) + $h}] 1.8 3 input signal
-    pin RESET_B locali [expr {$x(c6) - $h}] 0.6 [expr {$x(c6) + $h}] 0.85 4 input signal
+    li_pin CLK $x(d2) 1.1 1.7 1 input clock
+    li_pin D $x(a4) 1.12 1.78 2 input signal
+    li_pin DE $x(a2) 1.1 1.8 3 input signal
+    li_pin RESET_B $x(c6) 0.6 0.85 4 input signal
 }

@@ -27,12 +27,12 @@ proc ::ibrel::draw::contact_end {} {
 }
 
 proc ::ibrel::draw::gap {a b} {
-    set pw [rule poly.1a]
-    set cg [expr {$pw / 2.0 + [::ibrel::rules::value licon.11 stdcell] + [rule licon.1] / 2.0}]
-    set gg [expr {($pw + [rule poly.2]) / 2.0}]
+    set gate [rule poly.1a]
+    set contact_to_gate [expr {$gate / 2.0 + [::ibrel::rules::value licon.11 stdcell] + [rule licon.1] / 2.0}]
+    set gate_to_node [expr {($gate + [rule poly.2]) / 2.0}]
     switch -- "$a$b" {
-        cg - gc {return $cg}
-        gj - jg {return $gg}
+        cg - gc {return $contact_to_gate}
+        gj - jg {return $gate_to_node}
         cc {return [expr {2 * [contact_end] + [rule diff/tap.3]}]}
         default {error "no rule for $a next to $b"}
     }
@@ -63,8 +63,8 @@ proc ::ibrel::draw::width_of {it} {
     return [lindex $it 3]
 }
 
-# Check the rows and work out every x; returns the right edge of the last
-# diffusion plus half a diffusion space, so that any neighbour abuts.
+# Check the rows and work out every x. The result is the right edge of the
+# last diffusion plus half a diffusion space, where any neighbour abuts.
 proc ::ibrel::draw::place {nrow prow} {
     variable x
     variable rows
@@ -91,7 +91,7 @@ proc ::ibrel::draw::place {nrow prow} {
     set start [expr {[rule diff/tap.3] / 2.0 + [contact_end]}]
     foreach name $names {set x($name) $start}
 
-    # raise each x until every constraint holds; x only grows, so this ends
+    # Each x is raised until every constraint holds. An x only grows, so this ends.
     for {set pass 0} {$pass < 100} {incr pass} {
         set moved 0
         foreach side {n p} {
@@ -121,7 +121,7 @@ proc ::ibrel::draw::place {nrow prow} {
                         at - after {set least [expr {max($least, $x($a) + $b)}]}
                     }
                 }
-                set least [expr {[iu $least] * $::ibrel::draw::unit}]
+                set least [expr {[steps $least] * $::ibrel::draw::unit}]
                 if {$least > $x($name) + 1e-9} {
                     set x($name) $least
                     set moved 1
@@ -184,7 +184,7 @@ proc ::ibrel::draw::inner_edge {name} {
 proc ::ibrel::draw::draw {} {
     variable x
     variable rows
-    set pw [expr {[rule poly.1a] / 2.0}]
+    set half_gate [expr {[rule poly.1a] / 2.0}]
     set ext [rule poly.8]
     set c [expr {[rule licon.1] / 2.0}]
     set end [contact_end]
@@ -200,9 +200,9 @@ proc ::ibrel::draw::draw {} {
             set cx $x($name)
             if {$kind eq "g"} {
                 lassign [yrange $side $w] y1 y2
-                rect $diff [expr {$cx - $pw}] $y1 [expr {$cx + $pw}] $y2
-                rect poly [expr {$cx - $pw}] [expr {$y1 - $ext}] [expr {$cx + $pw}] [expr {$y2 + $ext}]
-                rect $fet [expr {$cx - $pw}] $y1 [expr {$cx + $pw}] $y2
+                rect $diff [expr {$cx - $half_gate}] $y1 [expr {$cx + $half_gate}] $y2
+                rect poly [expr {$cx - $half_gate}] [expr {$y1 - $ext}] [expr {$cx + $half_gate}] [expr {$y2 + $ext}]
+                rect $fet [expr {$cx - $half_gate}] $y1 [expr {$cx + $half_gate}] $y2
                 continue
             }
 
@@ -214,8 +214,8 @@ proc ::ibrel::draw::draw {} {
             if {$left eq {} && $right eq {}} {error "contact $name has no gate beside it"}
             set wl [expr {$left ne {} ? [width_of $left] : [width_of $right]}]
             set wr [expr {$right ne {} ? [width_of $right] : $wl}]
-            set xl [expr {$left ne {} ? $x([lindex $left 1]) + $pw : $cx - $end}]
-            set xr [expr {$right ne {} ? $x([lindex $right 1]) - $pw : $cx + $end}]
+            set xl [expr {$left ne {} ? $x([lindex $left 1]) + $half_gate : $cx - $end}]
+            set xr [expr {$right ne {} ? $x([lindex $right 1]) - $half_gate : $cx + $end}]
             set jog $cx
             if {$wl > $wr} {set jog [expr {$xl + [rule poly.7]}]}
             if {$wr > $wl} {set jog [expr {$xr - [rule poly.7]}]}
@@ -225,9 +225,9 @@ proc ::ibrel::draw::draw {} {
             rect $diff $jog $y1 $xr $y2
             if {$kind eq "j"} continue
 
-            # contacts in the narrower part, kept a li1 space from the rail's li1;
-            # at a row end the diffusion encloses them by licon.5a along the
-            # row, so by licon.5c across it
+            # Contacts sit in the narrower part, a li1 space from the rail's li1.
+            # At a row end the diffusion encloses them by licon.5a along the row
+            # and so by licon.5c across it.
             lassign [yrange $side [expr {min($wl, $wr)}]] y1 y2
             set across [expr {$left eq {} || $right eq {} ? [rule licon.5c] : [rule licon.5a]}]
             set y1 [expr {$y1 + $across}]
@@ -270,7 +270,7 @@ proc ::ibrel::draw::draw {} {
 #   NAME c NNET PNET          a diffusion contact in each row
 #   NAME g NGATE PGATE WN WP  a gate with its device widths
 # and either may end with a least distance from the previous column. In a
-# contact column "-" is a node between two gates with no contact; in any
+# contact column "-" is a node between two gates with no contact. In any
 # column "=" is diffusion passing on and "x" no diffusion at all. Each column
 # gives an n item NAME and a p item NAME_p at the same x, and a gate column
 # on one net in both rows is joined by poly.

@@ -10,19 +10,22 @@ namespace eval ::ibrel::draw {
     variable unit 0.005
 }
 
-proc ::ibrel::draw::iu {v} {
+# a length in um as a whole number of grid steps
+proc ::ibrel::draw::steps {v} {
     variable unit
     return [expr {round($v / $unit)}]
 }
 
-proc ::ibrel::draw::um {v} {
-    return [format %.3fum [expr {[iu $v] * 0.005}]]
+# a length in um on the grid, as Magic reads it
+proc ::ibrel::draw::length {v} {
+    variable unit
+    return [format %.3fum [expr {[steps $v] * $unit}]]
 }
 
 proc ::ibrel::draw::rect {layer x1 y1 x2 y2} {
     if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
     if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [length $x1] [length $y1] [length $x2] [length $y2]
     paint $layer
 }
 
@@ -58,20 +61,20 @@ proc ::ibrel::draw::frame {cell sites} {
     # wells
     lassign [::ibrel::rules::template_band nwell] nb nt nl nr
     rect nwell [expr {-$nl}] $nb [expr {$width + $nr}] $nt
-    # pwell only names the body of the nfets for extraction; it has no mask
+    # pwell has no mask and only names the nfets' body for extraction.
     rect pwell 0 0.105 $width 0.985
 
     # implant bands as mask hints, in internal units
     foreach {layer prop} {nsdm MASKHINTS_NSDM psdm MASKHINTS_PSDM hvtp MASKHINTS_HVTP} {
         lassign [::ibrel::rules::template_band $layer] yb yt xl xr
-        property $prop "[iu [expr {-$xl}]] [iu $yb] [iu [expr {$width + $xr}]] [iu $yt]"
+        property $prop "[steps [expr {-$xl}]] [steps $yb] [steps [expr {$width + $xr}]] [steps $yt]"
     }
     # Magic writes prBoundary and areaid.standardc at the fixed box
     lassign [::ibrel::rules::template_band areaid.standardc] ab at al ar
     if {$ab != 0 || $at != $h || $al != 0 || $ar != 0} {
         error "the kit's areaid.standardc band $ab $at does not fit a $h um row"
     }
-    property FIXED_BBOX "0 [iu $ab] [iu $width] [iu $at]"
+    property FIXED_BBOX "0 [steps $ab] [steps $width] [steps $at]"
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"
@@ -80,11 +83,17 @@ proc ::ibrel::draw::frame {cell sites} {
 
 # A port: label on a layer, made a port in the top cell.
 proc ::ibrel::draw::pin {name layer x1 y1 x2 y2 index class use} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [length $x1] [length $y1] [length $x2] [length $y2]
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make $index
     port class $class
     port use $use
+}
+
+# A signal port on li1 of the least width, centred on x.
+proc ::ibrel::draw::li_pin {name x y1 y2 index class use} {
+    set half [expr {[::ibrel::rules::value li.1] / 2.0}]
+    pin $name locali [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $index $class $use
 }
 
 # Supply ports in the kit's form.
@@ -94,8 +103,9 @@ proc ::ibrel::draw::supply_ports {first} {
     set r [expr {$::ibrel::draw::rail_width / 2.0}]
     set h $height
     set x [expr {$::ibrel::draw::site / 2.0}]
+    set half [expr {[::ibrel::rules::value li.1] / 2.0}]
     pin VGND metal1 0 [expr {-$r}] $width $r $first inout ground
-    pin VNB pwell [expr {$x - 0.085}] 0.2 [expr {$x + 0.085}] 0.3 [expr {$first + 1}] inout ground
-    pin VPB nwell [expr {$x - 0.085}] [expr {$h - 0.3}] [expr {$x + 0.085}] [expr {$h - 0.2}] [expr {$first + 2}] inout power
+    pin VNB pwell [expr {$x - $half}] 0.2 [expr {$x + $half}] 0.3 [expr {$first + 1}] inout ground
+    pin VPB nwell [expr {$x - $half}] [expr {$h - 0.3}] [expr {$x + $half}] [expr {$h - 0.2}] [expr {$first + 2}] inout power
     pin VPWR metal1 0 [expr {$h - $r}] $width [expr {$h + $r}] [expr {$first + 3}] inout power
 }

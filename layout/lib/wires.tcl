@@ -28,7 +28,7 @@ proc ::ibrel::draw::poly {args} {
     strip poly [::ibrel::rules::value poly.1a] $args
 }
 
-# li1 to met1 contact; the met1 pad is longer along dir (h or v).
+# li1 to met1 contact, its met1 pad longer along dir (h or v)
 proc ::ibrel::draw::mcon {x y {dir h}} {
     set c [expr {[::ibrel::rules::value ct.1] / 2.0}]
     set a [expr {$c + [::ibrel::rules::value met1.4]}]
@@ -73,12 +73,13 @@ proc ::ibrel::draw::half {column side} {
 namespace eval ::ibrel::draw {
     variable lo 0.93
     variable hi 1.43
-    variable track [list 0.525 $lo $hi 1.80 2.195]
+    variable tracks [list 0.525 $lo $hi 1.80 2.195]
 }
 
-proc ::ibrel::draw::y {n} {
-    variable track
-    return [lindex $track $n]
+# height of met1 track n
+proc ::ibrel::draw::track {n} {
+    variable tracks
+    return [lindex $tracks $n]
 }
 
 # li1 from a column's n contact to its p contact.

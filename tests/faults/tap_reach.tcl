@@ -1,7 +1,7 @@
 # Deliberate test bug: replaces every tap cell within 15 um of the Ibrel cell
 # nearest the core's centre by a fill_1 in the finished block's database, and
 # lists the replaced taps for tap_reach_gds.py. The fill keeps the wells and
-# rails whole; a row whose every tap lies within the 15 um loses its taps.
+# rails whole, and a row whose every tap lies within the 15 um loses its taps.
 
 set final build/block/results/sky130hd/ibrel_block/base/6_final.odb
 set listing build/block/tap_reach.txt
