@@ -70,7 +70,7 @@ The schematic, xschem/ibrel_edfrtp_1.sch, is drawn by xschem/draw.tcl from the g
 Layout
 ------
 
-The cell is drawn by layout/ibrel_edfrtp_1.tcl on the template of layout/lib/. The layout library places the n row and the p row as two lists of devices, each from the rule table, and lines a device up with one in the other row only where the script says so. This cell, like ibrel_edfbbp_1, is written in the library's column shorthand, in which each column holds an nfet and a pfet at one x. Beside a gate, a diffusion contact keeps licon.11 at its standard-cell value of 0.05 um, and at a row end or a diffusion break the diffusion encloses the contact by licon.5a (0.04 um) along the row and licon.5c (0.06 um) across it. The wiring is written out by hand in the script, except for the columns and wiring from the DE inverter to the master's feedback and the clock tracks, which the enable cells share in layout/lib/enable.tcl.
+The cell is drawn by layout/ibrel_edfrtp_1.tcl on the template of layout/lib/. The layout library places the n row and the p row as two lists of devices, each from the rule table, and lines a device up with one in the other row only where the script says so. This cell, like ibrel_edfbbp_1, is written in the library's column shorthand, in which each column holds an nfet and a pfet at one x. Beside a gate, a diffusion contact keeps licon.11 at its standard-cell value of 0.05 um, and at a row end or a diffusion break the diffusion encloses the contact by licon.5a (0.04 um) along the row and licon.5c (0.06 um) across it. The wiring is written out in the script, except for the columns and wiring from the DE inverter to the master's feedback and the clock tracks, which the enable cells share in layout/lib/enable.tcl.
 
 From left to right the cell holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the output inverter. Local nodes that join an nfet and a pfet run on li1. Nets that cross stages run on five met1 tracks between the rails. The two clock nets take the tracks at the two contact levels of the split clock gates, so each clock gate half lands on its own track. In each latch one clocked gate has its halves on the other clock, and its pfet half is carried on a poly jog to the clock track below it. RESET_B runs on its own met1 track from the master to the slave, and that track is part of the pin. den joins its two contacts on li1 and DE climbs to the met1 track of the mux's pfet gates beside its pin, so the DE and D inverters stand at the contacted pitch of 0.42 um. sb comes down from its track to the slave's NAND 0.04 um right of the contact, so that the NAND's sa gate keeps its contact a met1 space away.
 

@@ -26,8 +26,13 @@ The other cells of the plan follow in later releases.
 
     make
     make test
+    make help
 
-`make` builds every view of the library from its sources into build/. `make test` runs our tcltest suite, builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), places and routes the block (`make block`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+`make` draws every cell from its sources into build/: the schematic netlists (build/netlist), the GDS (build/gds) and the LEF (build/lef), and it writes each cell's schematic picture into doc/. `make help` lists every target with a line each. `make test` runs our tcltest suite (`make check`), builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), places and routes the block (`make block`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+
+JOBS sets the number of parallel jobs of the build and energy stages of `make test` and the NUM_CORES of the block's flow, and it defaults to the number of cores. From a clean clone, `make test` took @J8@ s with JOBS=8 on 8 cores and @J2@ s with JOBS=2 (both at commit @COMMIT@).
+
+The cell list is the one in `[library]` of signoff/ibrel.toml. The Makefile, the block's configuration and the energy bench read it there through library.tcl, so a new cell is added in that one place.
 
 The energy bench runs every cell and the kit cells it replaces on the netlists that `signoff extract` writes, at tt_025C_1v80 and ss_100C_1v60, one job per circuit and corner. `make energy` writes its report to build/energy/energy.rst, and `make energy-report` copies it to doc/, where the document Energy and timing against the kit keeps the last one with the commit it was made on. Sign-off runs the same bench for the ratios of total clock energy, which the specification wants below 1.0 against every kit twin.
 
@@ -38,6 +43,10 @@ The probe bench (`make probe`) measures the shortest CLK and RESET_B pulses each
 The block is a small design in which the cells are placed and routed among kit cells by OpenROAD, so that sign-off's routed check can judge them in a real layout. The block and its document, Routed block, are in block/.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet. SIGNOFF FAIL and SIGNOFF ERROR fail the run.
+
+## Using the cells in a flow
+
+A designer can take three views to an ORFS or LibreLane flow today: the LEF under lef/, the GDS that `make` writes into build/gds/, and the functional Verilog models under verilog/. Two are missing. There is no Liberty yet, because the characteriser is not built, so a flow has no timing or power for the cells. There is no yosys map file either, and since `dfflibmap` never picks an enable flop with set or reset by itself, RTL has to instantiate the cells by name. The block in block/ places and routes them with a timing-free view that block/stub_lib.tcl writes from the LEF, which is enough for placement and routing but not for timing.
 
 ## Tools
 
@@ -59,16 +68,17 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 
 ## Repository
 
-| folder | holds |
+| folder or file | holds |
 |---|---|
-| xschem/ | each cell as a gate list (NAME.tcl) and the schematic that xschem/draw.tcl draws from it (NAME.sch), the project xschemrc, and under study/ the topology study candidates drawn the same way; `make` writes each cell's schematic picture into doc/ |
-| layout/ | Magic Tcl drawing scripts, one per cell, with shared procedures in layout/lib/ |
+| xschem/ | each cell as a gate list (NAME.tcl) and the schematic that xschem/draw.tcl draws from it (NAME.sch), the project xschemrc, and under study/ the topology study candidates drawn the same way |
+| layout/ | Magic Tcl drawing scripts, one per cell, with shared procedures in layout/lib/ and, in layout/study/, the device rows of cells placed alone for their least width |
 | rules/ | the rule table, the kit edge measurements and the LEF reader with the template's width limit |
-| lef/, lib/, verilog/ | committed views, rebuilt on every run and held equal to the committed copy |
-| char/ | the characteriser and its deck templates |
-| benches/ | ngspice benches for energy, state sequences and studies |
+| lef/ | the committed LEF, rebuilt on every run and held equal to the committed copy by sign-off |
+| verilog/ | the functional Verilog model of each cell, kept as source, which nothing rebuilds |
+| benches/ | ngspice benches for function, energy, state sequences, short pulses and the topology study |
 | block/ | the routed block with its RTL, flow configuration and constraints |
-| signoff/ | the sign-off configuration, its limits and the pending list |
-| tests/ | tcltest files, with inputs in tests/cases/, files from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |
-| doc/ | reStructuredText documents, among them the design review table |
+| signoff/ | the sign-off configuration with the one cell list, its limits and the pending list |
+| tests/ | tcltest files, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | reStructuredText documents, among them the design review table, and the schematic pictures |
+| library.tcl | the reader of the cell list and the kit's location, for make, the block and the benches |
 | build/ | everything `make` builds, never committed |
