@@ -791,9 +791,17 @@ proc energy::twins_of {cell} {
     return [dict get $twins $cell]
 }
 
-# every twin of the library's cells, once
+# every twin of the library's cells once, the kit cells ahead of the kit-only registers
 proc energy::all_twins {} {
-    lsort -unique [concat {*}[lmap cell [::ibrel::library::cells] {twins_of $cell}]]
+    set kit {}
+    set kitonly {}
+    foreach cell [::ibrel::library::cells] {
+        foreach twin [twins_of $cell] {
+            set list [expr {[string match kitonly_* $twin] ? "kitonly" : "kit"}]
+            if {$twin ni [set $list]} {lappend $list $twin}
+        }
+    }
+    concat $kit $kitonly
 }
 
 # the kit cells to extract: the twins from the kit and the kit-only registers' parts

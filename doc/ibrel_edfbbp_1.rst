@@ -106,7 +106,7 @@ The schematic, xschem/ibrel_edfbbp_1.sch, is drawn by xschem/draw.tcl from the g
 Layout
 ------
 
-The cell is drawn by layout/ibrel_edfbbp_1.tcl on the template of layout/lib/, in the layout library's column shorthand, and it shares with ibrel_edfrtp_1 the columns and wiring from the DE inverter to the master's feedback, which layout/lib/enable.tcl holds. From left to right it holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the three output inverters. It is 38 sites wide: the library's contact enclosures by direction and licon.11 at its standard-cell value, and the DE and D inverters at the contacted pitch, took one site from the 39 it was first drawn at. The cell is not yet redrawn, and at 38 sites it cannot be placed in the top and bottom rows of the ORFS tap pattern, whose gaps are 29 sites. Its 42 devices in rows alone, with the fewest diffusion breaks and no wiring, need 25.9 sites as layout/study/rows_width.tcl places layout/study/ibrel_edfbbp_1_rows.tcl. Five nodes of the p row (m0, mf, mb, sa and sb) each join three devices, which forces five diffusion breaks. The kit's dfbbp_1 spends about 1.5 um of wiring beyond the least pitches of its own rows, and as much here would make 30 sites, so the template's 29 needs a latch with fewer such nodes, as the kit gets by inverting RESET_B, rather than a denser drawing.
+The cell is drawn by layout/ibrel_edfbbp_1.tcl on the template of layout/lib/, in the layout library's column shorthand, and it shares with ibrel_edfrtp_1 the columns and wiring from the DE inverter to the master's feedback, which layout/lib/enable.tcl holds. From left to right it holds the DE and D inverters with the mux, the clock buffers, the master, the slave and the three output inverters. It is 38 sites wide: the library's contact enclosures by direction and licon.11 at its standard-cell value, and the DE and D inverters at the contacted pitch, took one site from the 39 it was first drawn at. The cell is not yet redrawn, and at 38 sites it cannot be placed in the top and bottom rows of the ORFS tap pattern, whose gaps are 29 sites. Its 42 devices in rows alone, with the fewest diffusion breaks and no wiring, need 25.9 sites as layout/study/rows_width.tcl places layout/study/ibrel_edfbbp_1_rows.tcl. Five nodes of the p row (m0, mf, mb, sa and sb) each join three devices, which forces five diffusion breaks. That leaves 1.4 um for all the wiring within 29 sites, where ibrel_edfrtp_1 spends 3.4 um beyond its own rows (9.9 um placed alone, 13.34 um drawn), so the template's 29 sites need a latch with fewer such nodes, as the kit gets by inverting RESET_B, more than a denser drawing.
 
 Six nets cross from the master to the slave, and the cell has five met1 tracks, so mb crosses on diffusion. The master's NAND ends on an mb contact that its n row shares with the slave's input gate, and a short li1 jog brings mb to the p half. The set then takes the third track from the master's NAND to the slave's feedback, the reset runs on the lowest track as in ibrel_edfrtp_1, and the two clocks and sb keep theirs. The order of the series nfets in the master's NAND is SET_B next to mb and ma next to VGND, so that the ma gate lies left of the SET_B gate and the two nets share the third track end to end. In the slave, sa leaves the input gate on li1 just above the third track and comes down onto the ckb track once the last clocked gate is passed.
 

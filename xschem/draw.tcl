@@ -1,10 +1,5 @@
 # Draw a cell or a topology study candidate as an xschem schematic from its
-# gate list. Each gate stands pull-up over pull-down with its devices joined
-# by wires, gates run left to right in the order given, and a label names a
-# net only where it crosses gates or reaches a pin.
-#
-#   tclsh xschem/draw.tcl xschem/NAME.tcl xschem/NAME.sch
-#
+# gate list, each gate pull-up over pull-down with its devices joined by wires.
 # A network is a device {p|n NET W ?L?}, a series stack {s ...} listed top to
 # bottom, a parallel group {par ...}, or inside a stack a named junction
 # {tap NET}.

@@ -1,5 +1,5 @@
-# Ibrel row-cell template: one unithd row, tapless, met1 rails, full-width
-# implant bands at the kit's edges.
+# Tapless row-cell template on the unithd site, with the kit's rails and
+# implant bands
 
 namespace eval ::ibrel::draw {
     variable height 2.72

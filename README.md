@@ -30,7 +30,7 @@ The other cells of the plan follow in later releases.
 
 `make` draws every cell from its sources into build/: the schematic netlists (build/netlist), the GDS (build/gds) and the LEF (build/lef), and it writes each cell's schematic picture into doc/. `make help` lists every target with a line each. `make test` runs our tcltest suite (`make check`), builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), places and routes the block (`make block`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
 
-JOBS sets the number of parallel jobs of the build and energy stages of `make test` and the NUM_CORES of the block's flow, and it defaults to the number of cores. From a clean clone, `make test` took @J8@ s with JOBS=8 on 8 cores and @J2@ s with JOBS=2 (both at commit @COMMIT@).
+JOBS sets the number of parallel jobs of the build and energy stages of `make test` and the NUM_CORES of the block's flow, and it defaults to the number of cores. From a clean clone, `make test` took 380 s with JOBS=8 on 8 cores (commit 04f2313) and 539 s with JOBS=2 (commit 3f4bcf0), and its stages took 108, 1, 3, 83, 141 and 44 s and 96, 2, 4, 249, 141 and 46 s (check, build, bench, energy, block, signoff).
 
 The cell list is the one in `[library]` of signoff/ibrel.toml. The Makefile, the block's configuration and the energy bench read it there through library.tcl, so a new cell is added in that one place.
 
