@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists pictures layout lef probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff test clean np-ratio study study-report help
+.PHONY: all netlists pictures layout lef probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff fault-rules rules-report test clean np-ratio study study-report help
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -254,16 +254,23 @@ block-picture: $(BLOCK_FINAL)/6_final.gds ## the block picture in block/
 signoff: all block kitonly ## build what sign-off reads and run signoff run signoff/ibrel.toml
 	signoff run signoff/ibrel.toml
 
+fault-rules: ## each layout fault of the last sign-off run caught by the rule it plants
+	@tclsh rules/faults.tcl signoff/ibrel.toml build/signoff/ibrel
+
+rules-report: ## doc/rules.rst, the rule table against the installed deck
+	@tclsh rules/deck.tcl report doc/rules.rst
+
 # Each stage prints its time, which .ci/run collects.
 timed = s=$$(date +%s); $(2); r=$$?; echo "time  $(1)  $$(( $$(date +%s) - s )) s"; exit $$r
 
-test: ## check, build, bench, energy, block and sign-off, each stage timed
+test: ## check, build, bench, energy, block, sign-off and the fault rules, each stage timed
 	@$(call timed,check,$(MAKE) --no-print-directory check)
 	@$(call timed,build,$(MAKE) --no-print-directory -j$(JOBS) all)
 	@$(call timed,bench,$(MAKE) --no-print-directory bench)
 	@$(call timed,energy,$(MAKE) --no-print-directory -j$(JOBS) energy)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call timed,fault-rules,$(MAKE) --no-print-directory fault-rules)
 
 clean: ## remove build/
 	rm -rf build

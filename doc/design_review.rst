@@ -29,7 +29,7 @@ Findings of the first review
      - The planned rule-table test would fail on the installed tech file. li.6 has two identical lines, diff/tap.2 is a pair of edge4way lines, LU.2 and LU.3 keep the tap reach in grow chains, some ids have prefixes or dots, and some keywords carry no message.
      - blocks
      - The parser reads edge4way and cifmaxwidth lines, counts identical lines once, sums the tap reach from the grow chains against 15 um, accepts the wider id forms, lists message-less keywords and takes the unit from the style's scale.
-     - Not built yet. The rule table test comes in step 5 of the plan and stands as ``rules:table-test``.
+     - rules/deck.tcl reads the drc section this way, and tests/rules.test holds the rule table to the installed deck with cases for each shape: values just past poly.2, li.6 and the tap reach, two lines with different values in both orders, identical lines, a renamed message, and an id of no known shape, an unknown keyword, a missing section, a missing file and an uninstalled kit, each failing. The deck's one message without its closing quote (capm.7) is read as Magic reads it, to the end of the line. The document Rule table against the kit gives every row with its deck lines.
    * - R4
      - A ``vectors`` sequence on ibrel_edfbbp_1 would turn off sign-off's re-simulation of its constraints and pulse widths, so a swapped recovery edge would pass.
      - wrong result

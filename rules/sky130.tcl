@@ -1,54 +1,59 @@
 # SKY130 rules and kit edges that the Ibrel cells rely on, in um and um2.
-# Each rule entry gives the id as the Magic deck names it, the kind, one layer
-# of the deck line and the value. The drawing scripts read values from here.
+# Each rule entry gives the id as the Magic deck names it, the deck keyword,
+# one layer that the deck line names and the value. The drawing scripts read
+# values from here, and tests/rules.test holds them to the installed deck.
 
 namespace eval ::ibrel::rules {
     variable rule [dict create]
 
     # diffusion
-    dict set rule diff/tap.1   {kind width   layer diff   value 0.15}
-    dict set rule diff/tap.2   {kind edge4way layer diff  value 0.42 stdcell 0.36}
-    dict set rule diff/tap.3   {kind spacing layer diff   value 0.27}
-    dict set rule diff/tap.8   {kind surround layer nwell value 0.18}
-    dict set rule diff/tap.9   {kind spacing layer nwell  value 0.34}
+    dict set rule diff/tap.1   {kind width    layer *ndiff     value 0.15}
+    dict set rule diff/tap.2   {kind edge4way layer allfetsstd value 0.42 stdcell_layer allfetsspecial stdcell 0.36}
+    dict set rule diff/tap.3   {kind spacing  layer alldifflv  value 0.27}
+    dict set rule diff/tap.8   {kind surround layer allnwell   value 0.18}
+    dict set rule diff/tap.9   {kind spacing  layer allnwell   value 0.34}
 
     # poly
-    dict set rule poly.1a {kind width   layer poly value 0.15}
-    dict set rule poly.2  {kind spacing layer poly value 0.21}
-    dict set rule poly.4  {kind spacing layer poly value 0.075}
-    dict set rule poly.7  {kind extension layer diff value 0.25}
-    dict set rule poly.8  {kind extension layer poly value 0.13}
+    dict set rule poly.1a {kind width    layer allpoly       value 0.15}
+    dict set rule poly.2  {kind spacing  layer allpoly       value 0.21}
+    dict set rule poly.4  {kind spacing  layer allpolynonfet value 0.075}
+    dict set rule poly.7  {kind overhang layer *ndiff        value 0.25}
+    dict set rule poly.8  {kind overhang layer allfetsstd    value 0.13}
 
     # local interconnect contact
-    dict set rule licon.1   {kind width    layer licon value 0.17}
-    dict set rule licon.2   {kind spacing  layer licon value 0.17}
-    dict set rule licon.5a  {kind surround layer diff  value 0.04}
-    dict set rule licon.5c  {kind surround layer diff  value 0.06}
-    dict set rule licon.8   {kind surround layer poly  value 0.05}
-    dict set rule licon.8a  {kind surround layer poly  value 0.08}
-    dict set rule licon.11  {kind spacing  layer licon value 0.055 stdcell 0.05}
-    dict set rule licon.14  {kind spacing  layer licon value 0.19}
+    dict set rule licon.1   {kind width    layer ndc/li value 0.17}
+    dict set rule licon.2   {kind spacing  layer allndiffcont value 0.17}
+    dict set rule licon.5a  {kind surround layer ndc/a  value 0.04}
+    dict set rule licon.5c  {kind surround layer ndc/a  value 0.06}
+    dict set rule licon.8   {kind surround layer pc/a   value 0.05}
+    dict set rule licon.8a  {kind surround layer pc/a   value 0.08}
+    dict set rule licon.11  {kind spacing  layer nfet   value 0.055 stdcell_layer scnfet stdcell 0.05}
+    dict set rule licon.14  {kind spacing  layer pc     value 0.19}
 
     # local interconnect
-    dict set rule li.1  {kind width    layer li value 0.17}
-    dict set rule li.3  {kind spacing  layer li value 0.17}
-    dict set rule li.5  {kind surround layer li value 0.08}
-    dict set rule li.6  {kind area     layer li value 0.0561}
+    dict set rule li.1  {kind width    layer *li     value 0.17}
+    dict set rule li.3  {kind spacing  layer *locali value 0.17}
+    dict set rule li.5  {kind surround layer pc/li   value 0.08}
+    dict set rule li.6  {kind area     layer allli   value 0.0561}
 
     # li to metal1 contact
-    dict set rule ct.1   {kind width    layer mcon   value 0.17}
-    dict set rule ct.2   {kind spacing  layer mcon   value 0.19}
-    dict set rule met1.4 {kind surround layer metal1 value 0.03}
-    dict set rule met1.5 {kind surround layer metal1 value 0.06}
+    dict set rule mcon.1 {kind width    layer mcon/m1 value 0.17}
+    dict set rule mcon.2 {kind spacing  layer mcon/m1 value 0.19}
+    dict set rule met1.4 {kind surround layer mcon/m1 value 0.03}
+    dict set rule met1.5 {kind surround layer mcon/m1 value 0.06}
 
     # metal1
-    dict set rule met1.1 {kind width   layer metal1 value 0.14}
-    dict set rule met1.2 {kind spacing layer metal1 value 0.14}
-    dict set rule met1.6 {kind area    layer metal1 value 0.083}
+    dict set rule met1.1 {kind width   layer *m1   value 0.14}
+    dict set rule met1.2 {kind spacing layer allm1 value 0.14}
+    dict set rule met1.6 {kind area    layer allm1 value 0.083}
 
     # nwell
-    dict set rule nwell.1  {kind width   layer nwell value 0.84}
-    dict set rule nwell.2a {kind spacing layer nwell value 1.27}
+    dict set rule nwell.1  {kind width   layer allnwell value 0.84}
+    dict set rule nwell.2a {kind spacing layer allnwell value 1.27}
+
+    # latch-up: the reach of a tap, grown in the cifoutput drc style
+    dict set rule LU.2 {kind tapreach layer ptap_missing value 15}
+    dict set rule LU.3 {kind tapreach layer ntap_missing value 15}
 
     proc value {id {key value}} {
         variable rule

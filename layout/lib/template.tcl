@@ -51,7 +51,7 @@ proc ::ibrel::draw::frame {cell sites} {
     set li [expr {[::ibrel::rules::value li.1] / 2.0}]
     rect locali 0 [expr {-$li}] $width $li
     rect locali 0 [expr {$h - $li}] $width [expr {$h + $li}]
-    set c [expr {[::ibrel::rules::value ct.1] / 2.0}]
+    set c [expr {[::ibrel::rules::value mcon.1] / 2.0}]
     for {set i 0} {$i < $sites} {incr i} {
         set x [expr {($i + 0.5) * $site}]
         rect viali [expr {$x - $c}] [expr {-$c}] [expr {$x + $c}] $c

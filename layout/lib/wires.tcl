@@ -30,7 +30,7 @@ proc ::ibrel::draw::poly {args} {
 
 # li1 to met1 contact, its met1 pad longer along dir (h or v)
 proc ::ibrel::draw::mcon {x y {dir h}} {
-    set c [expr {[::ibrel::rules::value ct.1] / 2.0}]
+    set c [expr {[::ibrel::rules::value mcon.1] / 2.0}]
     set a [expr {$c + [::ibrel::rules::value met1.4]}]
     set b [expr {$c + [::ibrel::rules::value met1.5]}]
     if {$dir eq "v"} {lassign [list $b $a] a b}

@@ -28,9 +28,11 @@ The other cells of the plan follow in later releases.
     make test
     make help
 
-`make` draws every cell from its sources into build/: the schematic netlists (build/netlist), the GDS (build/gds) and the LEF (build/lef), and it writes each cell's schematic picture into doc/. `make help` lists every target with a line each. `make test` runs our tcltest suite (`make check`), builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), places and routes the block (`make block`), and then runs `signoff run signoff/ibrel.toml` whole. CI runs `make test` too.
+`make` draws every cell from its sources into build/: the schematic netlists (build/netlist), the GDS (build/gds) and the LEF (build/lef), and it writes each cell's schematic picture into doc/. `make help` lists every target with a line each. `make test` runs our tcltest suite (`make check`), builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), places and routes the block (`make block`), runs `signoff run signoff/ibrel.toml` whole, and then holds each layout fault of that run to the rule it plants (`make fault-rules`). CI runs `make test` too.
 
 JOBS sets the number of parallel jobs of the build and energy stages of `make test` and the NUM_CORES of the block's flow, and it defaults to the number of cores. From a clean clone, `make test` took 380 s with JOBS=8 on 8 cores (commit 04f2313) and 539 s with JOBS=2 (commit 3f4bcf0), and its stages took 108, 1, 3, 83, 141 and 44 s and 96, 2, 4, 249, 141 and 46 s (check, build, bench, energy, block, signoff).
+
+Every spacing in the layouts comes from the rule table in rules/sky130.tcl, which tests/rules.test holds to the drc section of the installed Magic technology file, and `make rules-report` writes the comparison into doc/ as the document Rule table against the kit.
 
 The cell list is the one in `[library]` of signoff/ibrel.toml. The Makefile, the block's configuration and the energy bench read it there through library.tcl, so a new cell is added in that one place.
 
@@ -72,13 +74,13 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 |---|---|
 | xschem/ | each cell as a gate list (NAME.tcl) and the schematic that xschem/draw.tcl draws from it (NAME.sch), the project xschemrc, and under study/ the topology study candidates drawn the same way |
 | layout/ | Magic Tcl drawing scripts, one per cell, with shared procedures in layout/lib/ and, in layout/study/, the device rows of cells placed alone for their least width |
-| rules/ | the rule table, the kit edge measurements and the LEF reader with the template's width limit |
+| rules/ | the rule table with its reader of the kit's drc deck, the kit edge measurements, the LEF reader with the template's width limit, and the step that holds each layout fault to its rule |
 | lef/ | the committed LEF, rebuilt on every run and held equal to the committed copy by sign-off |
 | verilog/ | the functional Verilog model of each cell, kept as source, which nothing rebuilds |
 | benches/ | ngspice benches for function, energy, state sequences, short pulses and the topology study |
 | block/ | the routed block with its RTL, flow configuration and constraints |
 | signoff/ | the sign-off configuration with the one cell list, its limits and the pending list |
-| tests/ | tcltest files, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| tests/ | tcltest files, with inputs in tests/cases/, excerpts of the kit's files in tests/fixtures/ and planted faults in tests/faults/ |
 | doc/ | reStructuredText documents, among them the design review table, and the schematic pictures |
 | library.tcl | the reader of the cell list and the kit's location, for make, the block and the benches |
 | build/ | everything `make` builds, never committed |
