@@ -1,9 +1,10 @@
 # Energy and timing bench. Every cell and the kit cells it replaces run on
 # one footing, so that their clock energy, clock to Q and setup compare.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] library.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sim sim.tcl]
 
 namespace eval energy {
+    namespace path ::sim
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root benches energy_deck.sp]
 
@@ -42,64 +43,10 @@ namespace eval energy {
     variable kitonly_parts {sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2b_1}
 }
 
-proc energy::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
 
-proc energy::spit {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
 
-# corner name to process, temperature and supply
-proc energy::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)$} $name - process minus temp volts decimals]} {
-        error "corner $name is not named as the kit's Liberty corners"
-    }
-    set temp [expr {($minus eq "n" ? -1 : 1) * [scan $temp %d]}]
-    dict create name $name process $process temp $temp vdd [expr {double("$volts.$decimals")}]
-}
 
-# model header as sign-off writes it, the model files included directly
-proc energy::header {name} {
-    set corner [corner $name]
-    set process [dict get $corner process]
-    set pdk [file join [::ibrel::library::kit] libs.tech combined]
-    set lines [list "* $name"]
-    foreach param {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-        lappend lines ".param $param"
-    }
-    foreach file [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global \
-            models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        lappend lines ".include [file join $pdk continuous $file.spice]"
-    }
-    lappend lines ".include [file join $pdk corners $process.spice]"
-    lappend lines ".include [file join $pdk corners $process specialized_cells.spice]"
-    lappend lines ".include [file join $pdk rescap res_typical__cap_typical.spice]"
-    lappend lines ".include [file join $pdk rescap res_typical__cap_typical__lin.spice]"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include (.*)$} $line - file] && ![file isfile $file]} {
-            error "model file $file is missing"
-        }
-    }
-    lappend lines ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    join $lines \n
-}
 
-# the supply that a model header or deck sets
-proc energy::supply {header} {
-    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $header - vdd] || ![string is double -strict $vdd]} {
-        error "the model header has no .param vdd"
-    }
-    return $vdd
-}
 
 # ports of a subcircuit in the given netlists, continuation lines joined
 proc energy::ports {cell netlists} {
@@ -196,21 +143,7 @@ proc energy::waveform {pin mode} {
     error "no waveform for pin $pin"
 }
 
-proc energy::ramp {slew} {
-    expr {$slew / 0.6}
-}
 
-proc energy::pwl {first events vdd slew} {
-    set half [expr {[ramp $slew] / 2}]
-    set points [list 0 [expr {$first * $vdd}]]
-    set level $first
-    foreach {time value} $events {
-        lappend points [format %.6e [expr {$time - $half}]] [expr {$level * $vdd}]
-        lappend points [format %.6e [expr {$time + $half}]] [expr {$value * $vdd}]
-        set level $value
-    }
-    return "pwl([join $points { }])"
-}
 
 # spans in which the pin's driver is rising or high, clipped to a window
 proc energy::high_spans {first events slew from to} {
@@ -239,26 +172,9 @@ proc energy::high_spans {first events slew from to} {
     return $clipped
 }
 
-proc energy::node {port} {
-    string tolower $port
-}
 
-proc energy::number {value} {
-    format %.6e $value
-}
 
-# Charge meter on a source: 1 V across the 1 pF is 1 pC taken from the circuit.
-# ngspice takes a backward Euler step after each ramp corner, so .meas integ
-# of the current misses a few percent. The meter integrates as the circuit does.
-proc energy::meter {source} {
-    list "f$source 0 meter_$source $source 1" "c$source meter_$source 0 1p" \
-        "r$source meter_$source 0 1e15" ".ic v(meter_$source)=0"
-}
 
-# charge delivered into the circuit between two meter readings
-proc energy::metered {values name} {
-    expr {-([dict get $values ${name}_end] - [dict get $values ${name}_start]) * 1e-12}
-}
 
 # deck and figure facts for one mode
 proc energy::energy_deck {cell ports netlists header vdd corner mode slew load} {
@@ -333,62 +249,8 @@ proc energy::deck {cell ports netlists header corner title slew load sources sto
         @MEASURES@ [join $measures \n]] [slurp $energy::template]
 }
 
-# run ngspice in a folder of its own, one thread
-proc energy::ngspice {folder name deck} {
-    file mkdir $folder
-    spit [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
-    spit [file join $folder $name.sp] $deck
-    set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
-    set code [catch {exec -ignorestderr stdbuf -oL ngspice -b [file normalize [file join $folder $name.sp]] \
-        2>@1} output options]
-    spit [file join $folder $name.out] $output
-    if {$code && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error "ngspice did not run on $name: $output"
-    }
-    if {$code} {
-        error "ngspice failed on $name:\n[join [lrange [split [string trim $output] \n] end-5 end] \n]"
-    }
-    return $output
-}
 
-# "name = value" lines of .meas
-# Every name asked for must be there, and only those in optional may fail.
-proc energy::measures {output wanted {optional {}}} {
-    set lines [split $output \n]
-    foreach index [lsearch -all -regexp $lines \
-            {(?i)error|fatal|could not|cannot|can't|unable|not found|undefined|aborted|too small|no such|failed|singular}] {
-        set line [string trim [lindex $lines $index]]
-        if {([regexp {^Error: measure\s+(\w+)\s} $line - name]
-                || [regexp {^\.meas\s+tran\s+(\w+)\s.*failed!$} $line - name])
-                && [string tolower $name] in $optional} {
-            continue
-        }
-        error "ngspice reports: [string range $line 0 119]"
-    }
-    set values [dict create]
-    foreach line $lines {
-        if {[regexp {^\s*([a-z]\w*)\s*=\s*(\S+)} $line - name value] && $name in $wanted} {
-            if {![string is double -strict $value]} {
-                error "measure $name is garbled: '$value'"
-            }
-            if {[dict exists $values $name]} {
-                error "measure $name is printed twice"
-            }
-            dict set values $name $value
-        }
-    }
-    foreach name $wanted {
-        if {![dict exists $values $name] && $name ni $optional} {
-            error "measure $name is missing"
-        }
-    }
-    return $values
-}
 
-# names of the measures a deck asks for
-proc energy::asked {deck} {
-    lmap {- name} [regexp -all -inline -line {^\.meas\s+tran\s+(\w+)} $deck] {string tolower $name}
-}
 
 # Q and Q_N samples against the function
 proc energy::check_function {values facts} {
@@ -627,14 +489,6 @@ proc energy::hold_search {cell ports netlists header vdd corner sense slew folde
     capture_search hold $cell $ports $netlists $header $vdd $corner $sense $slew $folder $clock_slew
 }
 
-# The commit a report is made on, with a word where tracked files differ.
-proc energy::commit {} {
-    set commit [exec git -C $energy::root rev-parse --short HEAD]
-    if {[exec git -C $energy::root status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return $commit
-}
 
 # every figure of one circuit at one corner, in fJ, fF and ps
 proc energy::measure {cell netlists corner folder args} {
@@ -858,20 +712,6 @@ proc energy::short {circuit} {
     regsub {^sky130_fd_sc_hd__} $circuit ""
 }
 
-# reStructuredText simple table
-proc energy::table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule [string trimright [join [lmap width $widths cell $header {format %-*s $width $cell}] "  "]] $rule]
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
-    }
-    lappend lines $rule
-    join $lines \n
-}
 
 # doc/energy.rst from the figures of every circuit and corner
 proc energy::report {figures areas command commit} {
@@ -889,11 +729,9 @@ proc energy::report {figures areas command commit} {
         its layout, and all run on one bench, benches/energy.tcl with benches/energy_deck.sp. The\
         kit-only registers join their extracted cells with ideal wires, so the wire between mux2_1\
         and the flop carries no capacitance." "" \
-        "The clock runs at 100 MHz with a straight ramp of 122.5 ps from 20% to 80% (the kit\
-        Liberty's middle transition index), Q carries 5 fF, and every input has its own source.\
-        Energies are per clock cycle, averaged over 16 cycles after four cycles of warm-up." "" \
+        [conditions] "" \
         "The charge into an input is what its source delivers from the start of each rising ramp\
-        to the start of the next falling ramp, within those 16 cycles. The charge that flows back\
+        to the start of the next falling ramp, within the cycles averaged. The charge that flows back\
         while the input falls is not counted, so a capacitor C on an input counts C x VDD for each\
         rise." "" \
         ]
@@ -965,6 +803,19 @@ proc energy::report {figures areas command commit} {
     return "[string trimright [join $text \n]]\n"
 }
 
+# The bench's conditions in words, from the parameters that drive the decks.
+proc energy::conditions {} {
+    variable period
+    variable slew
+    variable load
+    variable window
+    lassign $window first last
+    format "The clock runs at %g MHz with a straight ramp of %.1f ps from 20%% to 80%% (the kit\
+        Liberty's middle transition index), Q carries %g fF, and every input has its own source.\
+        Energies are per clock cycle, averaged over %d cycles after %d cycles of warm-up." \
+        [expr {1e-6 / $period}] [expr {$slew * 1e12}] [expr {$load * 1e15}] [expr {$last - $first}] $first
+}
+
 # Total clock energy of a cell and its twins at sign-off's corner, on the
 # netlist sign-off extracted and kit cells extracted by signoff alike.
 proc energy::signoff {cell corner folder header netlist} {
@@ -1018,11 +869,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 foreach path [lrange $argv 3 end] {
                     set corner [file tail [file dirname $path]]
                     set circuit [file tail [file dirname [file dirname $path]]]
-                    energy::corner $corner
+                    sim::corner $corner
                     dict set figures [list $circuit $corner] [energy::read_figures $path]
                     dict set areas $circuit [energy::area $circuit]
                 }
-                energy::spit $out [energy::report $figures $areas $command [energy::commit]]
+                sim::spit $out [energy::report $figures $areas $command [sim::commit]]
                 foreach miss [energy::misses [energy::ratios $figures $areas]] {
                     lassign $miss cell twin corner ratio
                     puts [format "miss  %s total clock energy %.3f of %s's at %s" $cell $ratio [energy::short $twin] $corner]
@@ -1040,7 +891,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     }
                 }
                 puts [join [energy::signoff $cell $env(SIGNOFF_CORNER) $env(SIGNOFF_DIR) \
-                    [energy::slurp $env(SIGNOFF_HEADER)] $env(SIGNOFF_NETLIST)] \n]
+                    [sim::slurp $env(SIGNOFF_HEADER)] $env(SIGNOFF_NETLIST)] \n]
             }
             list {
                 switch -- [lindex $argv 1] {

@@ -1,6 +1,9 @@
 # Function bench: each sample of Q within 10% of VDD of the rail that the
 # deck's "* expect" line gives.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] sim files.tcl]
+namespace import ::sim::slurp
+
 if {[llength $argv] ni {2 3}} {
     puts stderr "usage: tclsh benches/function.tcl DECK NETLIST ?OUTPUT?"
     exit 2
@@ -12,13 +15,6 @@ set cell [regsub {_function$} [file rootname [file tail $deck]] ""]
 proc fail {text} {
     puts "function $::cell: $text"
     exit 1
-}
-
-proc slurp {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
 }
 
 # deck

@@ -3,6 +3,9 @@
 
 package require json
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] sim files.tcl]
+namespace import ::sim::slurp
+
 if {[llength $argv] < 3} {
     puts stderr "usage: tclsh benches/kitonly.tcl JSON OUT.spice NETLIST..."
     exit 2
@@ -19,13 +22,6 @@ proc fail {text} {
 # and json2dict leaves "0" and "1" looking like net numbers.
 proc constant {bit} {
     expr {![string is integer -strict $bit] || $bit < 2}
-}
-
-proc slurp {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
 }
 
 # kit ports

@@ -150,7 +150,7 @@ proc probe::stimulus {definition ports vdd setting sense} {
         }
         set first [expr {$port eq "CLK" ? 0 : [dict get $levels $port]}]
         set list [expr {[dict exists $events $port] ? [dict get $events $port] : {}}]
-        lappend sources "v[energy::node $port] [energy::node $port] 0 [energy::pwl $first $list $vdd $energy::slew]"
+        lappend sources "v[sim::node $port] [sim::node $port] 0 [sim::pwl $first $list $vdd $energy::slew]"
     }
     list $sources [expr {$sample + 0.1e-9}] $sample $expected
 }
@@ -159,13 +159,13 @@ proc probe::stimulus {definition ports vdd setting sense} {
 proc probe::trial {search setting sense} {
     dict with search {
         lassign [stimulus $definition $ports $vdd $setting $sense] sources stop sample expected
-        set measures [list ".meas tran q_sample find v(q) at=[energy::number $sample]"]
+        set measures [list ".meas tran q_sample find v(q) at=[sim::number $sample]"]
         set deck [energy::deck $circuit $ports $netlists $header $condition \
-            "$name $sense [energy::number $setting]" $energy::slew $energy::load $sources $stop 1e-11 $measures]
+            "$name $sense [sim::number $setting]" $energy::slew $energy::load $sources $stop 1e-11 $measures]
         set run ${name}_${sense}_[incr ::probe::count]
-        set output [energy::ngspice $folder $run $deck]
+        set output [sim::ngspice $folder $run $deck]
     }
-    set level [expr {[dict get [energy::measures $output [energy::asked $deck]] q_sample] / $vdd}]
+    set level [expr {[dict get [sim::measures $output [sim::asked $deck]] q_sample] / $vdd}]
     list $level $expected
 }
 
@@ -207,8 +207,8 @@ proc probe::bisect {search sense} {
 # one figure of one circuit at one condition, in ps
 proc probe::measure {circuit condition name folder netlists} {
     set definition [definition $name]
-    set header [energy::header $condition]
-    set vdd [energy::supply $header]
+    set header [sim::header $condition]
+    set vdd [sim::supply $header]
     set ports [energy::ports $circuit $netlists]
     set ::probe::count 0
     file mkdir $folder
@@ -229,7 +229,7 @@ proc probe::measure {circuit condition name folder netlists} {
 
 # "NAME = VALUE" result of a job
 proc probe::read_result {path name} {
-    set text [string trim [energy::slurp $path]]
+    set text [string trim [sim::slurp $path]]
     if {![regexp "^$name = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
         error "$path: no '$name = value' line, but '[string range $text 0 79]'"
     }
@@ -312,8 +312,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     set name [file rootname [file tail $path]]
                     dict set results [list $circuit $condition $name] [probe::read_result $path $name]
                 }
-                lassign [probe::report $results $command [energy::commit]] text misses
-                energy::spit $out $text
+                lassign [probe::report $results $command [sim::commit]] text misses
+                sim::spit $out $text
                 foreach miss $misses {
                     lassign $miss cell condition name ours twin theirs
                     puts [format "miss  %s %s at %s: %.0f ps against %.0f ps for %s" \

@@ -101,7 +101,7 @@ proc study::conditions {{processes ""}} {
 }
 
 proc study::transistors {netlist} {
-    llength [regexp -all -inline -line -nocase {^x\S*\s.*sky130_fd_pr__\w*fet\w*} [energy::slurp $netlist]]
+    llength [regexp -all -inline -line -nocase {^x\S*\s.*sky130_fd_pr__\w*fet\w*} [sim::slurp $netlist]]
 }
 
 proc study::sites {transistors} {
@@ -246,15 +246,15 @@ proc study::sequence_deck {circuit ports netlists header vdd corner title sequen
             }
         }
         set slew [expr {$port eq "CLK" ? $clock_slew : $energy::slew}]
-        lappend sources "v[energy::node $port] [energy::node $port] 0 [energy::pwl [dict get $firsts $port] $pin_events $vdd $slew]"
+        lappend sources "v[sim::node $port] [sim::node $port] 0 [sim::pwl [dict get $firsts $port] $pin_events $vdd $slew]"
     }
     set measures {}
     set k 0
     foreach {time state} $expected {
         incr k
-        lappend measures ".meas tran q_$k find v(q) at=[energy::number $time]"
+        lappend measures ".meas tran q_$k find v(q) at=[sim::number $time]"
         if {"Q_N" in $ports} {
-            lappend measures ".meas tran qn_$k find v(q_n) at=[energy::number $time]"
+            lappend measures ".meas tran qn_$k find v(q_n) at=[sim::number $time]"
         }
     }
     set deck [energy::deck $circuit $ports $netlists $header $corner $title $energy::slew $energy::load \
@@ -287,25 +287,25 @@ proc study::sequence_miss {values expected ports vdd} {
 
 proc study::run_sequence {circuit ports netlists header vdd corner title sequence folder} {
     lassign [sequence_deck $circuit $ports $netlists $header $vdd $corner $title $sequence] deck expected
-    set output [energy::ngspice $folder $title $deck]
-    sequence_miss [energy::measures $output [energy::asked $deck]] $expected $ports $vdd
+    set output [sim::ngspice $folder $title $deck]
+    sequence_miss [sim::measures $output [sim::asked $deck]] $expected $ports $vdd
 }
 
 # Function at one condition: the energy bench's toggling and disabled modes,
 # whose every edge is checked, and the async sequence. A miss is a result,
 # and a simulator failure is an error.
 proc study::function {circuit condition folder netlists} {
-    set header [energy::header $condition]
-    set vdd [energy::supply $header]
+    set header [sim::header $condition]
+    set vdd [sim::supply $header]
     set ports [energy::ports $circuit $netlists]
     set energy::settle 1
     set modes [expr {"DE" in $ports ? {d_toggling de_low} : {d_toggling}}]
     foreach mode $modes {
         lassign [energy::energy_deck $circuit $ports $netlists $header $vdd $condition $mode \
             $energy::slew $energy::load] deck facts
-        set output [energy::ngspice $folder $mode $deck]
-        set asked [energy::asked $deck]
-        set values [energy::measures $output $asked [lsearch -all -inline $asked tcq_*]]
+        set output [sim::ngspice $folder $mode $deck]
+        set asked [sim::asked $deck]
+        set values [sim::measures $output $asked [lsearch -all -inline $asked tcq_*]]
         if {[catch {energy::check_function $values $facts} message]} {
             return [list fail $message]
         }
@@ -322,8 +322,8 @@ proc study::function {circuit condition folder netlists} {
 
 # hold of D with the slow clock, and the race-through sequence
 proc study::slow {circuit condition folder netlists} {
-    set header [energy::header $condition]
-    set vdd [energy::supply $header]
+    set header [sim::header $condition]
+    set vdd [sim::supply $header]
     set ports [energy::ports $circuit $netlists]
     set energy::settle 1
     set result [dict create]
@@ -344,7 +344,7 @@ proc study::slow {circuit condition folder netlists} {
 
 # the candidate's subcircuit with the listed internal nodes brought out as ports
 proc study::opened {circuit netlist nodes} {
-    set text [regsub -all {\n\+} [energy::slurp $netlist] " "]
+    set text [regsub -all {\n\+} [sim::slurp $netlist] " "]
     set pattern "(?n)^\\.subckt\\s+$circuit\\s+(\[^\\n\]*)\$"
     if {![regexp -nocase $pattern $text - ports]} {
         error "no .subckt $circuit in $netlist"
@@ -358,7 +358,7 @@ proc study::opened {circuit netlist nodes} {
 }
 
 proc study::mismatch_header {condition} {
-    set header [energy::header $condition]
+    set header [sim::header $condition]
     set header [string map {MC_MM_SWITCH=0 MC_MM_SWITCH=1} $header]
     regsub -line {^\.option seed=\d+$} $header ".option seed=$study::seed"
 }
@@ -368,7 +368,7 @@ proc study::margin_deck {circuit node condition netlist} {
     variable samples
     set definition [dict get $study::nodes $circuit $node]
     set header [mismatch_header $condition]
-    set vdd [energy::supply $header]
+    set vdd [sim::supply $header]
     set ports [energy::ports $circuit [list $netlist]]
     set open [dict get $definition open]
     set lines [list "* margin of $circuit node $node at $condition, $samples samples" $header \
@@ -379,7 +379,7 @@ proc study::margin_deck {circuit node condition netlist} {
         set levels [dict merge {CLK 0 D 0 DE 1 RESET_B 1 SET_B 1} [dict get $definition drive]]
         foreach port $ports {
             if {$port in $energy::inputs} {
-                lappend lines "v[energy::node $port] [energy::node $port] 0 dc [expr {[dict get $levels $port] * $vdd}]"
+                lappend lines "v[sim::node $port] [sim::node $port] 0 dc [expr {[dict get $levels $port] * $vdd}]"
             }
         }
     } else {
@@ -387,15 +387,15 @@ proc study::margin_deck {circuit node condition netlist} {
         foreach port $ports {
             if {$port in $energy::inputs} {
                 lassign [dict get $stimulus $port] first events
-                lappend lines "v[energy::node $port] [energy::node $port] 0 [energy::pwl $first $events $vdd $energy::slew]"
+                lappend lines "v[sim::node $port] [sim::node $port] 0 [sim::pwl $first $events $vdd $energy::slew]"
             }
         }
         dict with study::trip_timing {}
         lassign $ramp ramp_start ramp_stop
         set from [expr {[dict get $definition glitch] eq "peak" ? 0 : 1}]
         lappend lines \
-            "vforce force 0 pwl(0 [expr {$from * $vdd}] [energy::number $ramp_start] [expr {$from * $vdd}] [energy::number $ramp_stop] [expr {(1 - $from) * $vdd}])" \
-            "vclose close 0 pwl(0 0 [energy::number $close] 0 [energy::number [expr {$close + 1e-10}]] 1)" \
+            "vforce force 0 pwl(0 [expr {$from * $vdd}] [sim::number $ramp_start] [expr {$from * $vdd}] [sim::number $ramp_stop] [expr {(1 - $from) * $vdd}])" \
+            "vclose close 0 pwl(0 0 [sim::number $close] 0 [sim::number [expr {$close + 1e-10}]] 1)" \
             ".model forcing sw vt=0.5 vh=0.1 ron=10 roff=1e13"
     }
     set names {}
@@ -404,12 +404,12 @@ proc study::margin_deck {circuit node condition netlist} {
         # inputs are shared, outputs are each instance's own
         set pins [lmap port $ports {
             expr {$port in {VGND VNB} ? 0 : $port in {VPWR VPB} ? "vpwr"
-                : $port in $energy::inputs ? [energy::node $port] : "[energy::node $port]_$k"}
+                : $port in $energy::inputs ? [sim::node $port] : "[sim::node $port]_$k"}
         }]
         lappend lines "x$k $pins [lmap node $open {format %s_%d $node $k}] ${circuit}_open"
         foreach port {Q Q_N} {
             if {$port in $ports} {
-                lappend lines "c[energy::node $port]_$k [energy::node $port]_$k 0 {$energy::load}"
+                lappend lines "c[sim::node $port]_$k [sim::node $port]_$k 0 {$energy::load}"
             }
         }
         if {$kind eq "ratio"} {
@@ -425,9 +425,9 @@ proc study::margin_deck {circuit node condition netlist} {
             set glitch [dict get $definition glitch]
             set out v(x$k.[dict get $definition out])
             lappend control \
-                ".meas tran glitch_$k [expr {$glitch eq "peak" ? "max" : "min"}] v(${forced}_$k) from=[energy::number [lindex $window 0]] to=[energy::number [lindex $window 1]]" \
-                ".meas tran out_$k find $out at=[energy::number $ramp_start]" \
-                ".meas tran trip_$k find v(${forced}_$k) when $out='vdd/2' [dict get $definition out_sense]=1 td=[energy::number $ramp_start]"
+                ".meas tran glitch_$k [expr {$glitch eq "peak" ? "max" : "min"}] v(${forced}_$k) from=[sim::number [lindex $window 0]] to=[sim::number [lindex $window 1]]" \
+                ".meas tran out_$k find $out at=[sim::number $ramp_start]" \
+                ".meas tran trip_$k find v(${forced}_$k) when $out='vdd/2' [dict get $definition out_sense]=1 td=[sim::number $ramp_start]"
             lappend names glitch_$k out_$k trip_$k
         }
     }
@@ -438,7 +438,7 @@ proc study::margin_deck {circuit node condition netlist} {
             lappend lines "let drive_$k = -i(vf_$k)" "echo drive_$k = \$&drive_$k"
         }
         dict for {port level} [dict get $definition isolate] {
-            lappend lines "alter v[energy::node $port] = [expr {$level * $vdd}]"
+            lappend lines "alter v[sim::node $port] = [expr {$level * $vdd}]"
         }
         lappend lines "op"
         for {set k 1} {$k <= $samples} {incr k} {
@@ -447,7 +447,7 @@ proc study::margin_deck {circuit node condition netlist} {
         lappend lines ".endc"
     } else {
         dict with study::trip_timing {}
-        lappend lines ".tran 1e-12 [energy::number $stop] 0 5e-11" {*}$control
+        lappend lines ".tran 1e-12 [sim::number $stop] 0 5e-11" {*}$control
     }
     lappend lines .end
     list [join $lines \n] $names
@@ -496,10 +496,10 @@ proc study::sample_margins {values names kind glitch vdd} {
 proc study::margin {circuit node condition folder netlist} {
     set definition [dict get $study::nodes $circuit $node]
     lassign [margin_deck $circuit $node $condition $netlist] deck names
-    set output [energy::ngspice $folder ${node}_$condition $deck]
+    set output [sim::ngspice $folder ${node}_$condition $deck]
     set glitch [expr {[dict exists $definition glitch] ? [dict get $definition glitch] : ""}]
-    set vdd [energy::supply $deck]
-    set values [energy::measures $output $names [lsearch -all -inline $names trip_*]]
+    set vdd [sim::supply $deck]
+    set values [sim::measures $output $names [lsearch -all -inline $names trip_*]]
     sample_margins $values $names [dict get $definition kind] $glitch $vdd
 }
 
@@ -514,7 +514,7 @@ proc study::write_samples {circuit node condition margins} {
 }
 
 proc study::read_samples {path} {
-    set lines [split [string trim [energy::slurp $path]] \n]
+    set lines [split [string trim [sim::slurp $path]] \n]
     if {![regexp {^margin (\S+) (\S+) (\S+)$} [lindex $lines 0] - circuit node condition]} {
         error "$path: no margin header line"
     }
@@ -643,7 +643,7 @@ proc study::choose {ratios kept} {
 # "name = value" lines of a function or slow-clock result
 proc study::read_result {path} {
     set result [dict create]
-    foreach line [split [string trim [energy::slurp $path]] \n] {
+    foreach line [split [string trim [sim::slurp $path]] \n] {
         if {![regexp {^(\w+) = (.*)$} $line - name value]} {
             error "$path: unparsed line '$line'"
         }
@@ -715,7 +715,7 @@ proc study::collect {folder} {
     foreach path [glob -nocomplain -directory [file join $folder energy] */*/figures.txt] {
         set corner [file tail [file dirname $path]]
         set circuit [file tail [file dirname [file dirname $path]]]
-        if {[regexp {^miss = (.+)$} [string trim [energy::slurp $path]] - miss]} {
+        if {[regexp {^miss = (.+)$} [string trim [sim::slurp $path]] - miss]} {
             dict set data energy $circuit $corner [dict create miss $miss]
         } else {
             dict set data energy $circuit $corner [summary [energy::read_figures $path]]
@@ -895,7 +895,7 @@ proc study::report {data command commit} {
             lappend row [format %.0f [dict get $figures tcq]] [format %.0f [dict get $figures window]]
             lappend rows $row
         }
-        lappend text [energy::table {circuit transistors sites {total clock fJ} {ratio} {internal 10% fJ} \
+        lappend text [sim::table {circuit transistors sites {total clock fJ} {ratio} {internal 10% fJ} \
             {internal 100% fJ} {ratio} {DE low fJ} {ratio} {clock to Q ps} {setup plus hold ps}} $rows] ""
     }
     lappend text "Function" -------- ""
@@ -913,7 +913,7 @@ proc study::report {data command commit} {
         }
         lappend rows [list [energy::short $circuit] "$passed of [llength [conditions]]" [expr {$first eq "" ? "-" : $first}]]
     }
-    lappend text [energy::table {circuit passed {first miss}} $rows] ""
+    lappend text [sim::table {circuit passed {first miss}} $rows] ""
     lappend text "Slow clock at ff" ---------------- ""
     set rows {}
     foreach circuit [concat [dict keys $study::candidates] [dict values $study::twins]] {
@@ -926,7 +926,7 @@ proc study::report {data command commit} {
             lappend rows [list [energy::short $circuit] $condition {*}$holds [dict get $slow race]]
         }
     }
-    lappend text [energy::table {circuit condition {hold D rising ps} {hold D falling ps} race-through} $rows] ""
+    lappend text [sim::table {circuit condition {hold D rising ps} {hold D falling ps} race-through} $rows] ""
     lappend text "Margins" ------- ""
     set rows {}
     dict for {circuit nodes} [expr {[dict exists $data margin] ? [dict get $data margin] : {}}] {
@@ -941,7 +941,7 @@ proc study::report {data command commit} {
                 [format %.3g [dict get $statistic sigma]] [format %.3g [dict get $statistic margin]]]
         }
     }
-    lappend text [energy::table {circuit node {least at} mean sigma {mean less 4.5 sigma}} $rows] ""
+    lappend text [sim::table {circuit node {least at} mean sigma {mean less 4.5 sigma}} $rows] ""
     lappend text "Verdicts" -------- ""
     set rows {}
     dict for {circuit verdict} $verdicts {
@@ -949,7 +949,7 @@ proc study::report {data command commit} {
         set word [expr {$circuit eq $study::present ? "present circuit" : $kept ? "kept" : "rejected"}]
         lappend rows [list $circuit $word [expr {[llength $reasons] ? [join $reasons "; "] : "-"}]]
     }
-    lappend text [energy::table {candidate verdict reasons} $rows] ""
+    lappend text [sim::table {candidate verdict reasons} $rows] ""
     dict for {kind choice} $choices {
         lappend text "Choice for the $kind study: [expr {$choice eq "" ? "none kept" : $choice}]." ""
     }
@@ -1050,7 +1050,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     append commit " with uncommitted changes"
                 }
                 set data [study::collect $folder]
-                energy::spit $out [study::report $data $command $commit]
+                sim::spit $out [study::report $data $command $commit]
                 lassign [study::decide $data] verdicts choices
                 dict for {kind choice} $choices {
                     puts "choice  $kind [expr {$choice eq "" ? "none kept" : $choice}]"

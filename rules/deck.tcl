@@ -3,7 +3,7 @@
 # parenthesis of its message, never from the message text, since one kit
 # release renamed the messages.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] library.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] sim sim.tcl]
 
 namespace eval ::ibrel::deck {
     # keywords with a message, and the position of the distance among their arguments
@@ -20,16 +20,6 @@ namespace eval ::ibrel::deck {
 proc ::ibrel::deck::tech_file {} {
     set kit [::ibrel::library::kit]
     file join $kit libs.tech magic [file tail $kit].tech
-}
-
-proc ::ibrel::deck::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # Lines of one top-level section as {number text}, continued lines joined
@@ -96,7 +86,7 @@ proc ::ibrel::deck::drc {path} {
     variable value_at
     variable silent
     variable style
-    set text [slurp $path]
+    set text [::sim::slurp $path]
     set entries [section $text drc]
     set unit [drc_unit $text]
     set rules {}
@@ -253,7 +243,7 @@ proc ::ibrel::deck::one_value {rows what} {
 # list of misses; the tap reach rows come from the cifoutput drc style.
 proc ::ibrel::deck::compare {rule_table path} {
     set deck [drc $path]
-    set text [slurp $path]
+    set text [::sim::slurp $path]
     set rows {}
     set misses {}
     dict for {id entry} $rule_table {
@@ -307,28 +297,12 @@ proc ::ibrel::deck::report {path out} {
         lappend table [list $label $kind $layer [format %g $want] \
             [expr {$got eq "-" ? "-" : [format %g $got]}] [expr {$lines eq "" ? "-" : [join $lines ", "]}]]
     }
-    lappend text [rst_table {rule kind layer table deck {deck lines}} $table] ""
+    lappend text [::sim::table {rule kind layer table deck {deck lines}} $table] ""
     if {[llength $misses]} {
         lappend text "Misses:" "" {*}[lmap miss $misses {format "- %s" $miss}] ""
     }
-    set f [open $out w]
-    puts -nonewline $f [join $text \n]
-    close $f
+    ::sim::spit $out [join $text \n]
     return $misses
-}
-
-proc ::ibrel::deck::rst_table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set widths [lmap w $widths cell $row {expr {max($w, [string length $cell])}}]
-    }
-    set rule [join [lmap w $widths {string repeat = $w}] "  "]
-    set lines [list $rule [join [lmap w $widths cell $header {format %-*s $w $cell}] "  "] $rule]
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap w $widths cell $row {format %-*s $w $cell}] "  "]]
-    }
-    lappend lines $rule
-    join $lines \n
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

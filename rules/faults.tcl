@@ -3,6 +3,7 @@
 # `signoff run` and holds the markers of the failing items to that rule.
 
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] sim sim.tcl]
 
 namespace eval ::ibrel::faults {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,20 +16,10 @@ namespace eval ::ibrel::faults {
     }
 }
 
-proc ::ibrel::faults::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # the check and item that each [[fault]] of a sign-off configuration fails
 proc ::ibrel::faults::named_checks {config} {
     set faults {}
-    set text [slurp $config]
+    set text [::sim::slurp $config]
     foreach entry [lrange [split [string map [list "\n\[\[fault\]\]" \x01] \n$text] \x01] 1 end] {
         regexp {^(.*?)(?:\n\[|$)} $entry - entry
         set name ""
@@ -73,7 +64,7 @@ proc ::ibrel::faults::markers {item} {
 
 # The rules that caught one fault, and whether its own rule is among them.
 proc ::ibrel::faults::judge {report check item want} {
-    set data [::json::json2dict [slurp $report]]
+    set data [::json::json2dict [::sim::slurp $report]]
     if {![dict exists $data checks $check items]} {
         error "$report has no check $check"
     }

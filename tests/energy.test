@@ -29,7 +29,7 @@ proc saved_figures {name line} {
             error "no line for $name"
         }
     }
-    energy::mode_figures [energy::measures $text [energy::asked $deck]] $facts
+    energy::mode_figures [sim::measures $text [sim::asked $deck]] $facts
 }
 
 proc femtojoules {figures name} {
@@ -161,11 +161,11 @@ test energy-4.4 {empty figures file fails} -body {
 } -returnCodes error -match glob -result {*empty.txt holds no figures}
 
 test energy-4.5 {corner of another naming fails} -body {
-    energy::corner nokit_typical
+    sim::corner nokit_typical
 } -returnCodes error -result {corner nokit_typical is not named as the kit's Liberty corners}
 
 test energy-4.6 {corner names read as the kit's} -body {
-    list [energy::corner ss_100C_1v60] [energy::corner ff_n40C_1v95]
+    list [sim::corner ss_100C_1v60] [sim::corner ff_n40C_1v95]
 } -result {{name ss_100C_1v60 process ss temp 100 vdd 1.6} {name ff_n40C_1v95 process ff temp -40 vdd 1.95}}
 
 test energy-4.7 {a ratio figure missing from a circuit fails} -body {
@@ -198,9 +198,9 @@ test energy-5.2 {10 fF less 5 fF on Q: raw within 3% of 5 fF VDD^2/2, internal w
 test energy-5.3 {clock to Q within 2 ps of a deck written by hand} -body {
     set netlist [kit_netlist]
     set figures [toggling 5e-15]
-    set deck [string map [list @MODELS@ [energy::header $tt] @NETLIST@ $netlist] \
+    set deck [string map [list @MODELS@ [sim::header $tt] @NETLIST@ $netlist] \
         [slurp [file join $cases energy_tcq.sp]]]
-    set hand [energy::measures [energy::ngspice [file join $temp hand] hand $deck] {hand_rise hand_fall}]
+    set hand [sim::measures [sim::ngspice [file join $temp hand] hand $deck] {hand_rise hand_fall}]
     puts [format "clock to Q: bench %.1f and %.1f ps, hand %.1f and %.1f ps" [dict get $figures tcq_rise] \
         [dict get $figures tcq_fall] [expr {[dict get $hand hand_rise] * 1e12}] [expr {[dict get $hand hand_fall] * 1e12}]]
     list [expr {abs([dict get $figures tcq_rise] - [dict get $hand hand_rise] * 1e12) < 2}] \
@@ -242,7 +242,7 @@ test energy-5.4 {setup of D rising and falling within 35% of the kit Liberty} -b
     set liberty [liberty_setup]
     set result {}
     foreach sense {rise fall} {
-        set setup [expr {1e12 * [energy::setup_search $kit_cell $ports [list $netlist] [energy::header $tt] \
+        set setup [expr {1e12 * [energy::setup_search $kit_cell $ports [list $netlist] [sim::header $tt] \
             1.8 $tt $sense 0.01e-9 [file join $temp setup]]}]
         puts [format "setup %s: bench %.1f ps, Liberty %.1f ps" $sense $setup [dict get $liberty $sense]]
         lappend result [expr {abs($setup / [dict get $liberty $sense] - 1) < 0.35}]
@@ -277,7 +277,7 @@ test energy-5.9 {hold of D rising and falling within 35% of the kit Liberty} -bo
     set liberty [liberty_hold]
     set result {}
     foreach sense {rise fall} {
-        set hold [expr {1e12 * [energy::hold_search $kit_cell $ports [list $netlist] [energy::header $tt] \
+        set hold [expr {1e12 * [energy::hold_search $kit_cell $ports [list $netlist] [sim::header $tt] \
             1.8 $tt $sense 0.01e-9 [file join $temp hold]]}]
         puts [format "hold %s: bench %.1f ps, Liberty %.1f ps" $sense $hold [dict get $liberty $sense]]
         lappend result [expr {abs($hold / [dict get $liberty $sense] - 1) < 0.35}]
@@ -294,13 +294,13 @@ test energy-5.11 {a hold trial stretches its phases to a slow clock and keeps Q 
     set slow [energy::capture_timing hold 1.5e-9]
     list [format %.3f [expr {[dict get $fast fall_b] - [dict get $fast edge_b]}] ] \
         [format %.3f [expr {([dict get $slow fall_b] - [dict get $slow edge_b]) * 1e9}]] \
-        [expr {[dict get $slow stop] < [dict get $slow fall_b] - [energy::ramp 1.5e-9] / 2}]
+        [expr {[dict get $slow stop] < [dict get $slow fall_b] - [sim::ramp 1.5e-9] / 2}]
 } -result {0.000 6.000 1}
 
 test energy-5.12 {the supply of a header, and a header without it or with a garbled one} -body {
-    list [energy::supply ".temp 25\n.param vdd=1.6"] \
-        [catch {energy::supply ".temp 25"} message] $message \
-        [catch {energy::supply ".param vdd=1.6V"}]
+    list [sim::supply ".temp 25\n.param vdd=1.6"] \
+        [catch {sim::supply ".temp 25"} message] $message \
+        [catch {sim::supply ".param vdd=1.6V"}]
 } -result {1.6 1 {the model header has no .param vdd} 1}
 
 cleanupTests

@@ -1,11 +1,7 @@
 # Procedures shared by the test files.
 
-proc slurp {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] sim files.tcl]
+namespace import ::sim::slurp
 
 # exit code and output of a Tcl script run in its own tclsh
 proc run_tcl {script args} {

@@ -96,7 +96,7 @@ test probe-2.4 {every job is listed once, and every figure of a cell has a defin
 
 test probe-3.1 {a result file with a garbled line fails} -body {
     set path [file join $temp clk_low.txt]
-    energy::spit $path "clk_low = 59O.8\n"
+    sim::spit $path "clk_low = 59O.8\n"
     probe::read_result $path clk_low
 } -returnCodes error -match glob -result {*no 'clk_low = value' line, but 'clk_low = 59O.8'}
 
@@ -122,12 +122,12 @@ proc kit_netlist {cell} {
 
 # Q at the end of a hand deck, as a fraction of the supply
 proc hand {deck cell width} {
-    set header [energy::header $::ss]
-    set text [string map [list @HEADER@ $header @NETLIST@ [kit_netlist $cell] @WIDTH@ [energy::number $width]] \
-        [energy::slurp [file join $::cases $deck]]]
+    set header [sim::header $::ss]
+    set text [string map [list @HEADER@ $header @NETLIST@ [kit_netlist $cell] @WIDTH@ [sim::number $width]] \
+        [sim::slurp [file join $::cases $deck]]]
     set name [file rootname $deck]_[format %.0f [expr {$width * 1e12}]]
-    set output [energy::ngspice [file join $::temp hand] $name $text]
-    expr {[dict get [energy::measures $output q_end] q_end] / [energy::supply $header]}
+    set output [sim::ngspice [file join $::temp hand] $name $text]
+    expr {[dict get [sim::measures $output q_end] q_end] / [sim::supply $header]}
 }
 
 proc probe_figure {cell name} {

@@ -51,7 +51,7 @@ test rules-1.2 {every table value has its deck lines} {
 } {}
 
 test rules-1.3 {the tap reach of the installed deck is 14.915 um} {
-    set text [::ibrel::deck::slurp [::ibrel::deck::tech_file]]
+    set text [::sim::slurp [::ibrel::deck::tech_file]]
     list [format %.3f [::ibrel::deck::reach $text ptap_reach]] [format %.3f [::ibrel::deck::reach $text ntap_reach]]
 } {14.915 14.915}
 

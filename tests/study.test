@@ -211,7 +211,7 @@ test study-4.5 {the async sequence passes the kit's dfbbp_1 and fails it with th
     foreach swapped {0 1} {
         set netlist [kit_dfbbp $swapped]
         set ports [energy::ports $cell [list $netlist]]
-        lappend results [expr {[study::run_sequence $cell $ports [list $netlist] [energy::header $tt] 1.8 $tt \
+        lappend results [expr {[study::run_sequence $cell $ports [list $netlist] [sim::header $tt] 1.8 $tt \
             async [study::async_sequence $ports] [file join $temp async$swapped]] eq ""}]
     }
     set results

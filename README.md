@@ -78,6 +78,7 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 | lef/ | the committed LEF, rebuilt on every run and held equal to the committed copy by sign-off |
 | verilog/ | the functional Verilog model of each cell, kept as source, which nothing rebuilds |
 | benches/ | ngspice benches for function, energy, state sequences, short pulses and the topology study |
+| sim/ | the simulation layer that the benches share: files, corners and model headers, sources and charge meters, the ngspice runner and .meas reader, report tables |
 | block/ | the routed block with its RTL, flow configuration and constraints |
 | signoff/ | the sign-off configuration with the one cell list, its limits and the pending list |
 | tests/ | tcltest files, with inputs in tests/cases/, excerpts of the kit's files in tests/fixtures/ and planted faults in tests/faults/ |
