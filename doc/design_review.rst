@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Ibrel is a library of low-energy flip-flops that sit in sky130_fd_sc_hd rows. Its plan was reviewed before any cell was drawn. Where the part that covers a finding is not built yet, the step of the plan's order of work that brings it is named, with the row that stands for it in signoff/pending.
+Ibrel is a library of low-energy flip-flops that sit in sky130_fd_sc_hd rows. The design review of its plan came before any cell was drawn. Where the part that covers a finding is not built yet, the step of the plan's order of work that brings it is named, with the row that stands for it in signoff/pending.
 
 Findings of the first review
 ----------------------------

@@ -93,6 +93,18 @@ test rules-2.7 {the standard-cell value is held apart} {
     } \n]]
 } {{licon.11 standard cell: the table has 0.045 where the deck has 0.05}}
 
+# one value just past the deck's for every other kind of line
+foreach {id kind layer value line deck} {
+    li.1 width *li 0.1701 { width *li 170 "Local interconnect width < %d (li.1)"} 0.17
+    licon.5a surround ndc/a 0.0401 { surround ndc/a *ndiff 40 absence_illegal "N-diffusion overlap of N-diffusion contact < %d (licon.5a)"} 0.04
+    diff/tap.2 edge4way allfetsstd 0.4201 { edge4way *poly allfetsstd 420 allfets 0 0 "Transistor width < %d (diff/tap.2)"} 0.42
+    poly.8 overhang allfetsstd 0.1301 { overhang *poly allfetsstd,allfetsspecial 130 "poly overhang of transistor < %d (poly.8)"} 0.13
+} {
+    test rules-2.$kind "$id just past the deck's value fails" {
+        misses [list $id [list kind $kind layer $layer value $value]] [tech $kind $line]
+    } [list "$id: the table has $value where the deck has $deck"]
+}
+
 # lines for one id
 test rules-3.1 {two lines for one id with different values fail} {
     misses {poly.2 {kind spacing layer allpoly value 0.21}} [tech two $poly2\n$poly2_wide]
