@@ -29,11 +29,11 @@ test rows-1.3 {the wider row sets the width, n wider} {
 } 1.360
 
 test rows-1.4 {the committed studies place} {
-    lmap name {ibrel_edfrtp_1 ibrel_edfbbp_1} {
+    lmap name {ibrel_edfrtp_1 ibrel_edfbbp_1 ibrel_dfbbp_lc_1} {
         source [file join $root layout study ${name}_rows.tcl]
         width $nrow $prow
     }
-} {9.900 11.935}
+} {9.900 11.935 10.725}
 
 test rows-2.1 {an item of no known kind fails} -body {
     ::ibrel::draw::rows_width {{c a VGND} {q b X .42} {c d Y}} $inverter_p
