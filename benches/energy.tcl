@@ -38,6 +38,7 @@ namespace eval energy {
     variable twins {
         ibrel_edfrtp_1 {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfrtp_1 kitonly_edfrtp}
         ibrel_edfbbp_1 {sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dfbbp_1 kitonly_edfbbp}
+        ibrel_dfbbp_lc_1 {sky130_fd_sc_hd__dfbbp_1}
     }
     # kit cells that yosys puts in the kit-only registers
     variable kitonly_parts {sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__nand2b_1}
@@ -530,6 +531,10 @@ proc energy::measure {cell netlists corner folder args} {
             [dict get $result clock_pin_d_low] + [dict get $result internal_d_low], \
             [dict get $result clock_pin_d_high] + [dict get $result internal_d_high])}]
     }
+    if {"d_toggling" in $modes} {
+        dict set result total_clock_d_toggling [expr {[dict get $result clock_pin_d_toggling] \
+            + [dict get $result internal_d_toggling]}]
+    }
     if {"de_low_static" in $modes} {
         dict set result total_clock_de_low [expr {[dict get $result clock_pin_de_low_static] \
             + [dict get $result internal_de_low_static]}]
@@ -618,21 +623,38 @@ proc energy::worst {values} {
     return $worst
 }
 
-# A ratio of total clock energy at 1.0 or above is a miss.
-proc energy::miss {ratio} {
-    expr {$ratio >= 1.0}
+# An lc cell shares its twin's function and drive, so it must stay within
+# the plan's bound: at most 0.8 of the twin's total clock energy with D static
+# and below 1.0 with D toggling. Any other cell misses at 1.0 or above with D
+# static.
+proc energy::lc {cell} {
+    string match *_lc_* $cell
+}
+
+proc energy::outside_lc_bound {total toggling} {
+    expr {$total > 0.8 || $toggling >= 1.0}
+}
+
+proc energy::miss {ratio {cell ""} {figure total}} {
+    if {$figure ni {total toggling}} {
+        error "no bound on $figure"
+    }
+    if {[lc $cell]} {
+        return [expr {$figure eq "total" ? [outside_lc_bound $ratio 0] : [outside_lc_bound 0 $ratio]}]
+    }
+    expr {$figure eq "total" && $ratio >= 1.0}
 }
 
 # the figures a ratio compares, from one circuit's figures
 proc energy::compared {figures} {
-    foreach name {total_clock internal_d_toggling tcq_rise tcq_fall setup_rise setup_fall} {
+    foreach name {total_clock clock_pin_d_toggling internal_d_toggling tcq_rise tcq_fall setup_rise setup_fall} {
         if {![dict exists $figures $name]} {
             error "figure $name is missing"
         }
     }
     dict create \
         total [dict get $figures total_clock] \
-        toggling [dict get $figures internal_d_toggling] \
+        toggling [expr {[dict get $figures clock_pin_d_toggling] + [dict get $figures internal_d_toggling]}] \
         tcq [expr {max([dict get $figures tcq_rise], [dict get $figures tcq_fall])}] \
         setup [expr {max([dict get $figures setup_rise], [dict get $figures setup_fall])}]
 }
@@ -691,18 +713,23 @@ proc energy::ratios {figures areas} {
     return $rows
 }
 
-# misses {cell twin worst-corner ratio {corner ratio ...}}, one per pair
+# misses {cell twin figure worst-corner ratio {corner ratio ...}}, one per
+# pair and bounded figure
 proc energy::misses {rows} {
     set pairs [dict create]
     foreach row $rows {
-        lassign $row cell twin corner total
-        dict set pairs [list $cell $twin] $corner $total
+        lassign $row cell twin corner total toggling
+        dict set pairs [list $cell $twin total] $corner $total
+        if {[lc $cell]} {
+            dict set pairs [list $cell $twin toggling] $corner $toggling
+        }
     }
     set misses {}
-    dict for {pair values} $pairs {
+    dict for {key values} $pairs {
+        lassign $key cell twin figure
         lassign [worst $values] corner ratio
-        if {[miss $ratio]} {
-            lappend misses [list {*}$pair $corner $ratio $values]
+        if {[miss $ratio $cell $figure]} {
+            lappend misses [list $cell $twin $figure $corner $ratio $values]
         }
     }
     return $misses
@@ -741,13 +768,16 @@ proc energy::report {figures areas command commit} {
         {{D toggling} {D changes every cycle, and VDD times the charge into D and DE is added}}
         {{DE low} {enable circuits only: DE low and D toggling, with the same addition}}
         {{total clock} {clock pin plus internal with D static, the greater of D low and D high}}
+        {{D toggling ratio} {clock pin plus internal with D toggling, over the same of the circuit named}}
         {{CLK cap} {the clock pin figure over VDD^2}}
         {{clock to Q} {CLK 50% to Q 50% with D toggling}}
         {{setup} {bracketed to 1 ps on a 10% push-out of clock to Q, with D rising and with D falling}}
     }] ""
     lappend text "In the ratio tables, clock to Q is the greater of rise and fall and setup the greater of\
-        D rising and D falling. A ratio below 1.0 favours the Ibrel cell. Every ratio of total\
-        clock energy at 1.0 or above is a miss and stands in signoff/pending." ""
+        D rising and D falling. A ratio below 1.0 favours the Ibrel cell. A ratio of total clock\
+        energy at 1.0 or above is a miss. An lc cell shares its twin's function and drive, so it\
+        misses where its total clock is above 0.8 of the twin's or its D toggling ratio is 1.0 or\
+        above. Every miss stands in signoff/pending." ""
     lappend text "This report was made by \`\`$command\`\` on commit $commit." ""
     foreach corner $corners {
         lappend text $corner [string repeat - [string length $corner]] ""
@@ -781,24 +811,24 @@ proc energy::report {figures areas command commit} {
             if {$at eq $corner} {
                 lappend table [list $cell [short $twin] [format %.3f $total] [format %.3f $toggling] \
                     [format %.3f $tcq] [format %.3f $setup] [format %.3f $area] \
-                    [expr {[miss $total] ? "miss" : "-"}]]
+                    [expr {[miss $total $cell total] || [miss $toggling $cell toggling] ? "miss" : "-"}]]
             }
         }
-        lappend text [table {{Ibrel cell} against {total clock} {D toggling} {clock to Q} setup area {total clock miss}} $table] ""
+        lappend text [table {{Ibrel cell} against {total clock} {D toggling} {clock to Q} setup area miss} $table] ""
     }
     lappend text Misses ------ ""
     set misses [misses $rows]
     if {[llength $misses] == 0} {
-        lappend text "No ratio of total clock energy is at 1.0 or above." ""
+        lappend text "No ratio is outside its bound." ""
     } else {
-        lappend text "The total clock energy of these cells is not below that of the circuit named, at\
-            the corner with the greatest ratio." ""
+        lappend text "These ratios are outside their bounds, at the corner with the greatest ratio." ""
         set table {}
         foreach miss $misses {
-            lassign $miss cell twin corner ratio
-            lappend table [list $cell [short $twin] $corner [format %.3f $ratio]]
+            lassign $miss cell twin figure corner ratio
+            set name [dict get {total {total clock} toggling {D toggling}} $figure]
+            lappend table [list $cell [short $twin] $name $corner [format %.3f $ratio]]
         }
-        lappend text [table {{Ibrel cell} against {worst corner} ratio} $table] ""
+        lappend text [table {{Ibrel cell} against figure {worst corner} ratio} $table] ""
     }
     return "[string trimright [join $text \n]]\n"
 }
@@ -824,9 +854,14 @@ proc energy::signoff {cell corner folder header netlist} {
     set kit_netlists [lmap name [kit_cells] {file join $kit $name.spice}]
     exec signoff extract [file join $root signoff ibrel.toml] {*}[kit_cells] \
         --to $kit --out [file join $folder extract] > [file join $folder extract.log] 2>@1
-    set options [list -header $header -modes {d_low d_high} -setup 0]
-    set ours [dict get [measure $cell [list $netlist] $corner [file join $folder $cell] {*}$options] total_clock]
+    set modes [expr {[lc $cell] ? {d_low d_high d_toggling} : {d_low d_high}}]
+    set options [list -header $header -modes $modes -setup 0]
+    set figures [measure $cell [list $netlist] $corner [file join $folder $cell] {*}$options]
+    set ours [dict get $figures total_clock]
     set lines [list [format "total_clock = %.4f" $ours]]
+    if {[lc $cell]} {
+        lappend lines [format "total_clock_toggling = %.4f" [dict get $figures total_clock_d_toggling]]
+    }
     foreach twin [twins_of $cell] {
         if {[string match kitonly_* $twin]} {
             set wrapper [file join $kit $twin.spice]
@@ -836,9 +871,16 @@ proc energy::signoff {cell corner folder header netlist} {
         } else {
             set netlists [list [file join $kit $twin.spice]]
         }
-        set theirs [dict get [measure $twin $netlists $corner [file join $folder $twin] {*}$options] total_clock]
+        set twin_figures [measure $twin $netlists $corner [file join $folder $twin] {*}$options]
+        set theirs [dict get $twin_figures total_clock]
         lappend lines [format "total_clock_%s = %.4f" [short $twin] $theirs]
         lappend lines [format "ratio_%s = %.4f" [short $twin] [expr {$ours / $theirs}]]
+        if {[lc $cell]} {
+            set toggling [dict get $twin_figures total_clock_d_toggling]
+            lappend lines [format "total_clock_toggling_%s = %.4f" [short $twin] $toggling]
+            lappend lines [format "ratio_toggling_%s = %.4f" [short $twin] \
+                [expr {[dict get $figures total_clock_d_toggling] / $toggling}]]
+        }
     }
     return $lines
 }
@@ -875,8 +917,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
                 sim::spit $out [energy::report $figures $areas $command [sim::commit]]
                 foreach miss [energy::misses [energy::ratios $figures $areas]] {
-                    lassign $miss cell twin corner ratio
-                    puts [format "miss  %s total clock energy %.3f of %s's at %s" $cell $ratio [energy::short $twin] $corner]
+                    lassign $miss cell twin figure corner ratio
+                    set name [dict get {total "total clock energy" toggling "total clock energy with D toggling"} $figure]
+                    puts [format "miss  %s %s %.3f of %s's at %s" $cell $name $ratio [energy::short $twin] $corner]
                 }
                 puts "report   $out"
             }

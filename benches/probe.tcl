@@ -1,4 +1,4 @@
-# Short pulses, reset removal and hold under a slow clock, for the enable
+# Short pulses, set and reset removal and hold under a slow clock, for the
 # cells beside their kit twins on the energy bench's netlists and stimulus.
 # Each figure is a limit that a bisection brackets between a setting at which
 # the circuit fails and one at which it works.
@@ -11,14 +11,19 @@ namespace eval probe {
     variable first_edge 1.5e-9
     variable settle 3e-9
 
-    # figure: kind, bracket (failing, working) in seconds, condition
+    # figure: kind, bracket (failing, working) in seconds, condition, and the
+    # pin a pulse or a removal acts on
     variable figures {
         clk_low               {kind clock_low bracket {50e-12 2e-9}}
         clk_high              {kind clock_high bracket {50e-12 2e-9}}
-        reset_clk_low_de_low  {kind reset bracket {50e-12 2e-9} clock 0 enable 0}
-        reset_clk_low_de_high {kind reset bracket {50e-12 2e-9} clock 0 enable 1}
-        reset_clk_high        {kind reset bracket {50e-12 2e-9} clock 1 enable 1}
-        removal               {kind removal bracket {-0.5e-9 1.5e-9}}
+        reset_clk_low_de_low  {kind pulse pin RESET_B bracket {50e-12 2e-9} clock 0 enable 0}
+        reset_clk_low_de_high {kind pulse pin RESET_B bracket {50e-12 2e-9} clock 0 enable 1}
+        reset_clk_high        {kind pulse pin RESET_B bracket {50e-12 2e-9} clock 1 enable 1}
+        reset_clk_low         {kind pulse pin RESET_B bracket {50e-12 2e-9} clock 0 enable 1}
+        set_clk_low           {kind pulse pin SET_B bracket {50e-12 2e-9} clock 0 enable 1}
+        set_clk_high          {kind pulse pin SET_B bracket {50e-12 2e-9} clock 1 enable 1}
+        removal               {kind removal pin RESET_B bracket {-0.5e-9 1.5e-9}}
+        set_removal           {kind removal pin SET_B bracket {-0.5e-9 1.5e-9}}
         hold_fall_clock_1500  {kind hold clock_slew 1.5e-9}
         hold_fall_clock_3000  {kind hold clock_slew 3e-9}
     }
@@ -33,6 +38,9 @@ namespace eval probe {
         ibrel_edfbbp_1 {
             ss_100C_1v60 {clk_low clk_high reset_clk_high reset_clk_low_de_high reset_clk_low_de_low removal}
             fs_n40C_1v95 {clk_low clk_high}
+        }
+        ibrel_dfbbp_lc_1 {
+            ss_100C_1v60 {clk_low clk_high reset_clk_high reset_clk_low set_clk_high set_clk_low removal set_removal}
         }
     }
     variable twins {
@@ -49,6 +57,16 @@ namespace eval probe {
             reset_clk_low_de_high {sky130_fd_sc_hd__dfbbp_1}
             reset_clk_low_de_low {sky130_fd_sc_hd__dfbbp_1}
             removal {sky130_fd_sc_hd__dfbbp_1}
+        }
+        ibrel_dfbbp_lc_1 {
+            clk_low {sky130_fd_sc_hd__dfbbp_1}
+            clk_high {sky130_fd_sc_hd__dfbbp_1}
+            reset_clk_high {sky130_fd_sc_hd__dfbbp_1}
+            reset_clk_low {sky130_fd_sc_hd__dfbbp_1}
+            set_clk_high {sky130_fd_sc_hd__dfbbp_1}
+            set_clk_low {sky130_fd_sc_hd__dfbbp_1}
+            removal {sky130_fd_sc_hd__dfbbp_1}
+            set_removal {sky130_fd_sc_hd__dfbbp_1}
         }
     }
 }
@@ -79,6 +97,15 @@ proc probe::definition {name} {
         error "no figure $name; the figures are [dict keys $figures]"
     }
     dict get $figures $name
+}
+
+# the asynchronous pin of a pulse or removal figure
+proc probe::pin {definition} {
+    set pin [dict get $definition pin]
+    if {$pin ni {SET_B RESET_B}} {
+        error "figure pin $pin is neither SET_B nor RESET_B"
+    }
+    return $pin
 }
 
 # Stimulus of one trial as {sources stop sample expected}: the level Q must
@@ -114,9 +141,13 @@ proc probe::stimulus {definition ports vdd setting sense} {
             set sample [expr {$fall + $settle}]
             set expected $new
         }
-        reset {
-            # Edge A loads 1, CLK and DE take their levels, and then RESET_B
-            # falls for the given width.
+        pulse {
+            # Edge A loads the level opposite to the one the pin forces, CLK
+            # and DE take their levels, and then the pin falls for the given
+            # width.
+            set pin [pin $definition]
+            set forced [expr {$pin eq "SET_B"}]
+            dict set levels D [expr {1 - $forced}]
             set clock [dict get $definition clock]
             set clock_events [list $edge 1]
             if {!$clock} {
@@ -125,19 +156,23 @@ proc probe::stimulus {definition ports vdd setting sense} {
             dict set events CLK $clock_events
             dict set events DE [list [expr {$edge + 2.5e-9}] [dict get $definition enable]]
             set start [expr {$edge + 4e-9}]
-            dict set events RESET_B [list $start 0 [expr {$start + $setting}] 1]
+            dict set events $pin [list $start 0 [expr {$start + $setting}] 1]
             set sample [expr {$start + $setting + $settle}]
-            set expected 0
+            set expected $forced
         }
         removal {
-            # RESET_B holds Q at 0 through the edge and is released the
-            # given time after it. A working trial keeps Q at 0.
+            # The pin holds Q at its forced level through the edge, which
+            # would load the other, and is released the given time after it.
+            # A working trial keeps the forced level.
+            set pin [pin $definition]
+            set forced [expr {$pin eq "SET_B"}]
             set edge [expr {2 * $first_edge}]
-            dict set levels RESET_B 0
+            dict set levels D [expr {1 - $forced}]
+            dict set levels $pin 0
             dict set events CLK [list $edge 1]
-            dict set events RESET_B [list [expr {$edge + $setting}] 1]
+            dict set events $pin [list [expr {$edge + $setting}] 1]
             set sample [expr {$edge + 3.5e-9}]
-            set expected 0
+            set expected $forced
         }
         default {
             error "figure kind [dict get $definition kind] has no stimulus"

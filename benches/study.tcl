@@ -830,7 +830,7 @@ proc study::decide {data} {
         lassign [ratio $data $circuit total] corner total
         if {$kind eq "lc"} {
             lassign [ratio $data $circuit toggling] toggling_corner toggling
-            if {$total > 0.8 || $toggling >= 1.0} {
+            if {[energy::outside_lc_bound $total $toggling]} {
                 set kept 0
                 lappend reasons [format "total clock energy %.2f and D toggling %.2f of dfbbp_1's, outside the lc bound" \
                     $total $toggling]

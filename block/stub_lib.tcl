@@ -16,7 +16,8 @@ proc fail {text} {
 
 # register function of each cell
 # ibrel_edfbbp_1 is reset dominant, unlike the kit's dfbbp, so with SET_B and
-# RESET_B both low Q is 0 and Q_N is 1.
+# RESET_B both low Q is 0 and Q_N is 1. ibrel_dfbbp_lc_1 keeps the kit's set
+# dominance, Q 1 and Q_N 0.
 set functions {
     ibrel_edfrtp_1 {
         ff {
@@ -34,6 +35,17 @@ set functions {
             preset "!SET_B"
             clear_preset_var1 "L"
             clear_preset_var2 "H"
+        }
+        outputs {Q IQ Q_N IQ_N}
+    }
+    ibrel_dfbbp_lc_1 {
+        ff {
+            clocked_on "CLK"
+            next_state "D"
+            clear "!RESET_B"
+            preset "!SET_B"
+            clear_preset_var1 "H"
+            clear_preset_var2 "L"
         }
         outputs {Q IQ Q_N IQ_N}
     }

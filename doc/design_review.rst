@@ -99,7 +99,7 @@ The plan changed after the first cell landed. The energy bench moved ahead of th
      - An lc cell that missed its bound left the library list, so sign-off stopped judging it, and a ratio drifting across 0.8 switched its whole sign-off on and off.
      - wrong result
      - An lc cell is always listed and signed off. The bound decides only the duplicate test's exemption and a pending row, which blocks a release.
-     - Not built yet. The lc cells stand as ``ibrel_dfbbp_lc_1:cell`` and its second-release rows, and the duplicate test as ``energy:duplicate-test``.
+     - ibrel_dfbbp_lc_1 is in the library list and signed off like every other cell, and sign-off holds its energy ratios to the bound through two spec rows (0.8 with D static, below 1.0 with D toggling). The duplicate test is not built yet and stands as ``energy:duplicate-test``; the second-release lc cells stand as their own rows.
    * - R15
      - A cell that takes D into a transmission gate is charged partly from the D source, which no VPWR figure counts. At about 2 fF that is some 3 fJ a cycle in the cell's favour with D toggling.
      - wrong result

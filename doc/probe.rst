@@ -1,7 +1,7 @@
 Short pulses, reset removal and hold under a slow clock
 =======================================================
 
-The bench measures, on the netlists that ``signoff extract`` writes, how short a pulse the enable cells take and how late a reset release the clock edge still obeys, beside the kit cells a designer would otherwise use. It runs benches/probe.tcl on the energy bench's deck template, supply and input ramps (122.5 ps from 20% to 80%, 5 fF on Q), one job per circuit, condition and figure, with ``make probe``. Every figure is found by bisection to 10 ps between a setting at which the circuit fails and one at which it works, with at most twelve trials after the two ends; an end that does not fail or work as it should stops the job with an error.
+The bench measures, on the netlists that ``signoff extract`` writes, how short a pulse the cells take and how late a set or reset release the clock edge still obeys, beside the kit cells a designer would otherwise use. It runs benches/probe.tcl on the energy bench's deck template, supply and input ramps (122.5 ps from 20% to 80%, 5 fF on Q), one job per circuit, condition and figure, with ``make probe``. Every figure is found by bisection to 10 ps between a setting at which the circuit fails and one at which it works, with at most twelve trials after the two ends; an end that does not fail or work as it should stops the job with an error.
 
 .. list-table::
    :header-rows: 1
@@ -12,10 +12,14 @@ The bench measures, on the netlists that ``signoff extract`` writes, how short a
      - shortest CLK low pulse after which the next rising edge stores a D that changed while CLK was high, the worse of D rising and D falling; DE is high
    * - clk high
      - shortest CLK high pulse after which Q keeps the D that the rising edge stored, the worse of D rising and D falling
-   * - reset clk high, reset clk low de high, reset clk low de low
-     - shortest RESET_B low pulse that clears Q = 1 for good, 3 ns after the pulse, with CLK and DE held as named; a twin without DE is benched with CLK alone
+   * - reset clk high, reset clk low, reset clk low de high, reset clk low de low
+     - shortest RESET_B low pulse that clears Q = 1 for good, 3 ns after the pulse, with CLK and DE held as named; DE is high where the name does not say, and a circuit without DE is benched with CLK alone
+   * - set clk high, set clk low
+     - shortest SET_B low pulse that sets Q = 0 for good, 3 ns after the pulse, with CLK held as named
    * - removal
      - earliest release of RESET_B after a rising CLK edge (D = 1, Q cleared) at which Q stays 0, so the edge is ignored; 0 ps is a release at the CLK 50% point
+   * - set removal
+     - earliest release of SET_B after a rising CLK edge (D = 0, Q set) at which Q stays 1
    * - hold fall clock 1500, hold fall clock 3000
      - hold time of a falling D after CLK reaches 50%, with a CLK transition of 1.5 ns and 3 ns from 20% to 80%; the energy bench's hold search on a 10% push-out of clock to Q
 

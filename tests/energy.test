@@ -131,11 +131,38 @@ test energy-3.5 {worst corner of no values fails} -body {
 test energy-3.6 {a miss names its worst corner, in both orders} -body {
     list [energy::misses {{a b tt 0.98 0 0 0 0} {a b ss 1.01 0 0 0 0}}] \
         [energy::misses {{a b ss 1.01 0 0 0 0} {a b tt 0.98 0 0 0 0}}]
-} -result {{{a b ss 1.01 {tt 0.98 ss 1.01}}} {{a b ss 1.01 {ss 1.01 tt 0.98}}}}
+} -result {{{a b total ss 1.01 {tt 0.98 ss 1.01}}} {{a b total ss 1.01 {ss 1.01 tt 0.98}}}}
 
 test energy-3.7 {no miss where every corner is under 1.0} -body {
     energy::misses {{a b tt 0.999 0 0 0 0} {a b ss 0.98 0 0 0 0}}
 } -result {}
+
+# the lc bound: at most 0.8 with D static, below 1.0 with D toggling
+
+test energy-3.9 {lc total clock just past 0.8 is a miss, at 0.8 is not} -body {
+    list [energy::miss 0.8001 ibrel_dfbbp_lc_1 total] [energy::miss 0.8 ibrel_dfbbp_lc_1 total]
+} -result {1 0}
+
+test energy-3.10 {lc D toggling at 1.0 is a miss, just under is not} -body {
+    list [energy::miss 1.0 ibrel_dfbbp_lc_1 toggling] [energy::miss 0.9999 ibrel_dfbbp_lc_1 toggling]
+} -result {1 0}
+
+test energy-3.11 {other cells are not bounded with D toggling} -body {
+    list [energy::miss 1.2 ibrel_edfrtp_1 toggling] [energy::miss 0.9 ibrel_edfrtp_1 total]
+} -result {0 0}
+
+test energy-3.12 {a figure without a bound fails} -body {
+    energy::miss 0.5 ibrel_dfbbp_lc_1 setup
+} -returnCodes error -result {no bound on setup}
+
+test energy-3.13 {an lc miss with D toggling names its worst corner, in both orders} -body {
+    list [energy::misses {{x_lc_1 b tt 0.7 0.99 0 0 0} {x_lc_1 b ss 0.75 1.02 0 0 0}}] \
+        [energy::misses {{x_lc_1 b ss 0.75 1.02 0 0 0} {x_lc_1 b tt 0.7 0.99 0 0 0}}]
+} -result {{{x_lc_1 b toggling ss 1.02 {tt 0.99 ss 1.02}}} {{x_lc_1 b toggling ss 1.02 {ss 1.02 tt 0.99}}}}
+
+test energy-3.14 {an lc cell at 0.85 with D static misses where another cell would not} -body {
+    list [energy::misses {{x_lc_1 b tt 0.85 0.9 0 0 0}}] [energy::misses {{x_1 b tt 0.85 0.9 0 0 0}}]
+} -result {{{x_lc_1 b total tt 0.85 {tt 0.85}}} {}}
 
 test energy-3.8 {an Ibrel cell without figures at a benched corner fails} -body {
     set twin {total_clock 50 internal_d_toggling 90 tcq_rise 400 tcq_fall 410 setup_rise 100 setup_fall 200}
@@ -169,8 +196,13 @@ test energy-4.6 {corner names read as the kit's} -body {
 } -result {{name ss_100C_1v60 process ss temp 100 vdd 1.6} {name ff_n40C_1v95 process ff temp -40 vdd 1.95}}
 
 test energy-4.7 {a ratio figure missing from a circuit fails} -body {
-    energy::compared {total_clock 50 internal_d_toggling 90 tcq_rise 400 tcq_fall 410 setup_rise 100}
+    energy::compared {total_clock 50 clock_pin_d_toggling 6 internal_d_toggling 90 tcq_rise 400 tcq_fall 410 setup_rise 100}
 } -returnCodes error -result {figure setup_fall is missing}
+
+test energy-4.8 {the D toggling ratio compares clock pin plus internal} -body {
+    dict get [energy::compared {total_clock 50 clock_pin_d_toggling 6 internal_d_toggling 90 tcq_rise 400 \
+        tcq_fall 410 setup_rise 100 setup_fall 120}] toggling
+} -result 96
 
 # hand checks
 

@@ -155,4 +155,22 @@ test probe-4.3 {earliest RESET_B release agrees with a hand deck on dfbbp_1} -bo
         [expr {[hand probe_hand_removal.sp $cell [expr {$figure - 150e-12}]] <= 0.1}]
 } -result {1 0}
 
+test probe-4.4 {shortest SET_B pulse agrees with a hand deck on dfbbp_1} -body {
+    set cell sky130_fd_sc_hd__dfbbp_1
+    set figure [expr {[probe_figure $cell set_clk_low] * 1e-12}]
+    list [expr {[hand probe_hand_set.sp $cell [expr {1.15 * $figure}]] >= 0.9}] \
+        [expr {[hand probe_hand_set.sp $cell [expr {0.85 * $figure}]] >= 0.9}]
+} -result {1 0}
+
+test probe-4.5 {earliest SET_B release agrees with a hand deck on dfbbp_1} -body {
+    set cell sky130_fd_sc_hd__dfbbp_1
+    set figure [expr {[probe_figure $cell set_removal] * 1e-12}]
+    list [expr {[hand probe_hand_set_removal.sp $cell [expr {$figure + 150e-12}]] >= 0.9}] \
+        [expr {[hand probe_hand_set_removal.sp $cell [expr {$figure - 150e-12}]] >= 0.9}]
+} -result {1 0}
+
+test probe-4.6 {a figure on a pin other than SET_B or RESET_B fails} -body {
+    probe::pin {kind pulse pin CLK}
+} -returnCodes error -result {figure pin CLK is neither SET_B nor RESET_B}
+
 cleanupTests

@@ -1,5 +1,6 @@
-// Loadable counter and match capture on ibrel_edfrtp_1 and a flag register on
-// ibrel_edfbbp_1, with kit logic between.
+// Loadable counter and match capture on ibrel_edfrtp_1, a flag register on
+// ibrel_edfbbp_1 and a trace register on ibrel_dfbbp_lc_1, with kit logic
+// between.
 
 `default_nettype none
 
@@ -17,7 +18,9 @@ module ibrel_block (
     output wire [7:0] held,
     output reg        hit,
     output wire [7:0] flags,
-    output wire       empty
+    output wire       empty,
+    output wire [7:0] trace,
+    output wire       odd
 );
 
     wire [7:0] next = load ? din : count + 8'd1;
@@ -59,6 +62,20 @@ module ibrel_block (
     endgenerate
 
     assign empty = &flags_n;
+
+    // trace samples count ^ flags at every edge; the set strobe sets a bit
+    // with its flag, and rst_n clears them all
+    wire [7:0] trace_n;
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : tracer
+            ibrel_dfbbp_lc_1 bit_ (
+                .CLK(clk), .D(count[i] ^ flags[i]), .SET_B(set_b[i]), .RESET_B(rst_n),
+                .Q(trace[i]), .Q_N(trace_n[i])
+            );
+        end
+    endgenerate
+
+    assign odd = ^trace_n;
 
     // match flag on a kit flop
     always @(posedge clk or negedge rst_n)

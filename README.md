@@ -20,6 +20,8 @@ ibrel_edfrtp_1 is a rising-edge flop with a data enable and an asynchronous acti
 
 ibrel_edfbbp_1 adds an asynchronous active-low set and the inverted output Q_N to the same function. The reset dominates: with SET_B and RESET_B both low, Q is 0 and Q_N is 1. Its pins, its release order and its size are in its document, ibrel_edfbbp_1, under doc/.
 
+ibrel_dfbbp_lc_1 is a drop-in replacement for the kit's dfbbp_1, with the same pins, order and function, set dominance included, drawn to spend less clock energy. Its pins, its circuit, its size and its figures against dfbbp_1 are in its document, ibrel_dfbbp_lc_1, under doc/.
+
 The other cells of the plan follow in later releases.
 
 ## Building and testing
@@ -36,7 +38,7 @@ Every spacing in the layouts comes from the rule table in rules/sky130.tcl, whic
 
 The cell list is the one in `[library]` of signoff/ibrel.toml. The Makefile, the block's configuration and the energy bench read it there through library.tcl, so a new cell is added in that one place.
 
-The energy bench runs every cell and the kit cells it replaces on the netlists that `signoff extract` writes, at tt_025C_1v80 and ss_100C_1v60, one job per circuit and corner. `make energy` writes its report to build/energy/energy.rst, and `make energy-report` copies it to doc/, where the document Energy and timing against the kit keeps the last one with the commit it was made on. Sign-off runs the same bench for the ratios of total clock energy, which the specification wants below 1.0 against every kit twin.
+The energy bench runs every cell and the kit cells it replaces on the netlists that `signoff extract` writes, at tt_025C_1v80 and ss_100C_1v60, one job per circuit and corner. `make energy` writes its report to build/energy/energy.rst, and `make energy-report` copies it to doc/, where the document Energy and timing against the kit keeps the last one with the commit it was made on. Sign-off runs the same bench for the ratios of total clock energy, which the specification wants below 1.0 against every kit twin, and for an lc cell at most 0.8 of its twin's with D static and below 1.0 with D toggling.
 
 The topology study (`make study`) benches the candidate circuits of the low clock energy flop and of a clock-stopping enable flop on their schematic netlists, beside the kit twins' netlists from the kit's SPICE. It is not part of `make test`, which runs only its tests. Its tables go to build/study/study.rst, `make study-report` copies them to doc/, and the document Topology study gives the choices that the next cells are drawn on.
 
