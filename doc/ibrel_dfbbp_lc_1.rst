@@ -148,9 +148,9 @@ Energy, timing and short pulses
 
 On the energy bench, with every circuit extracted alike, the cell's total clock energy with D static is 36.6 fJ at tt_025C_1v80 and 28.9 fJ at ss_100C_1v60, 0.753 and 0.746 of dfbbp_1's, and with D toggling, clock pin and internal together, 0.788 of dfbbp_1's at both corners. It lies within the plan's lc bound (at most 0.8 with D static and below 1.0 with D toggling), so it may ship beside dfbbp_1, and sign-off holds both ratios at each corner through the spec rows ibrel_dfbbp_lc_1_clock_energy_vs_dfbbp_1 and ibrel_dfbbp_lc_1_clock_energy_toggling_vs_dfbbp_1. The saving is inside the cell: its internal energy with D static is 16 to 17 fJ against 42 fJ at tt_025C_1v80. CLK drives half the clocked devices directly, so its CLK pin is 5.94 fF against 2.06 fF, and the 19.3 fJ that the clock net spends on it, against 6.7 fJ, is counted in the total.
 
-That pin costs speed. The clock to Q, the greater of rise and fall, is 578 ps at tt_025C_1v80 and 1090 ps at ss_100C_1v60, 0.997 and 1.160 times dfbbp_1's, and the setup, the greater of D rising and D falling, is 1.75 and 1.56 times dfbbp_1's. The clock to Q at ss is over the aim of 1.1 that the enable cells carry, and stands in signoff/pending. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit 7048a21 with the changes that add this cell, before they were committed.
+That pin costs speed. The clock to Q, the greater of rise and fall, is 578 ps at tt_025C_1v80 and 1090 ps at ss_100C_1v60, 0.997 and 1.160 times dfbbp_1's, and the setup, the greater of D rising and D falling, is 1.75 and 1.56 times dfbbp_1's. The clock to Q at ss is over the aim of 1.1 that the enable cells carry, and stands in signoff/pending. These figures are from the document Energy and timing against the kit, made by ``make energy`` on commit 5006f6f.
 
-At ss_100C_1v60 the cell takes shorter RESET_B pulses with CLK low (362 ps against 416 ps), shorter SET_B pulses (317 and 499 ps with CLK high and low, against 431 and 522 ps) and a SET_B release right at the clock edge (0 ps against 219 ps), and its RESET_B removal equals dfbbp_1's (0 ps). It needs longer CLK pulses, 461 ps low and 416 ps high against 416 and 340 ps, and a RESET_B pulse with CLK high of 781 ps against 370 ps: with CLK high the reset must set m2 and the master's feedback and pass the open slave input gate before the cell holds it. Both misses stand in signoff/pending. The document Short pulses, reset removal and hold under a slow clock gives every figure and its definition, from ``make probe`` on commit 7048a21 with the changes that add this cell, before they were committed.
+At ss_100C_1v60 the cell takes shorter RESET_B pulses with CLK low (362 ps against 416 ps), shorter SET_B pulses (317 and 499 ps with CLK high and low, against 431 and 522 ps) and a SET_B release right at the clock edge (0 ps against 219 ps), and its RESET_B removal equals dfbbp_1's (0 ps). It needs longer CLK pulses, 461 ps low and 416 ps high against 416 and 340 ps, and a RESET_B pulse with CLK high of 781 ps against 370 ps: with CLK high the reset must set m2 and the master's feedback and pass the open slave input gate before the cell holds it. Both misses stand in signoff/pending. The document Short pulses, reset removal and hold under a slow clock gives every figure and its definition, from ``make probe`` on commit 5006f6f.
 
 Margins
 -------
