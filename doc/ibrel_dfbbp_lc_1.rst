@@ -122,6 +122,8 @@ Sign-off runs three decks on the extracted netlist at tt_025C_1v80 and ss_100C_1
 
 Every row holds Q_N to the opposite rail as well. All 34 rows pass at both corners (``signoff sim`` of each bench on the commit that added the cell).
 
+Before layout, ``make bench`` runs benches/ibrel_dfbbp_lc_1_function.sp on the schematic netlist at tt, 1.8 V and 25 C: 26 edges with D changing, each pin alone asserted with CLK high and with CLK low after an edge that loaded the other level, and both pins asserted and released in either order. All 27 samples of Q pass.
+
 Size
 ----
 
