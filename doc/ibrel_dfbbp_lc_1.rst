@@ -162,4 +162,4 @@ The plan asks that every ratioed or contended node of the laid-out cell be judge
 In the block
 ------------
 
-The routed block holds eight instances as its trace register, which samples count XOR flags at each edge (block/README.rst). In the last run they stand in both flips, beside the kit's tap cell, fill cells, kit logic and ibrel_edfrtp_1, and sign-off's routed check passed on that block.
+The routed block holds eight instances as its trace register, which samples count XOR flags at each edge (the document Routed block). In a ``make block`` run on the sources of commit 5006f6f they stood in both flips, beside the kit's tap cell, fill cells, kit logic and ibrel_edfrtp_1, though not beside each other or ibrel_edfbbp_1, which sign-off's abutment check covers. Sign-off's routed check passed on the block in the CI run at commit 71daa16, with LVS matching 2,734 devices.
