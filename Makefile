@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists pictures layout lef probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff fault-rules rules-report test clean np-ratio study study-report help
+.PHONY: all netlists pictures layout lef liberty liberty-views probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff fault-rules rules-report test clean np-ratio study study-report help
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -137,6 +137,41 @@ energy: build/energy/energy.rst ## energy and timing of every cell beside its ki
 build/energy/energy.rst: $(ENERGY_FIGURES) $(KITONLY:%=build/kitonly/%.spice)
 	@tclsh benches/energy.tcl report $@ "make energy" $(ENERGY_FIGURES)
 
+# Liberty at each corner of the sign-off configuration, one job per cell,
+# corner and part of the characterisation, merged from one fragment per cell
+LIBERTY_CORNERS := tt_025C_1v80 ss_100C_1v60
+CHAR_SOURCES := char/char.tcl $(wildcard sim/*.tcl)
+LIBERTY := $(LIBERTY_CORNERS:%=build/lib/ibrel__%.lib)
+char_parts = $(shell tclsh char/char.tcl parts $(1) lef/$(1).lef)
+
+define char_part
+build/char/$(1)/$(2)/$(3).tcl: build/extracted/$(1).spice $(CHAR_SOURCES)
+	@mkdir -p $$(@D)
+	@tclsh char/char.tcl part $(1) $(2) $(3) $$@.part build/extracted/$(1).spice && mv $$@.part $$@
+	@echo "char     $(1) $(2) $(3)"
+endef
+
+define char_cell
+$(foreach part,$(call char_parts,$(1)),$(eval $(call char_part,$(1),$(2),$(part))))
+build/char/$(1)/$(2).lib: $(foreach part,$(call char_parts,$(1)),build/char/$(1)/$(2)/$(part).tcl) build/lef/$(1).lef char/liberty.tcl
+	@tclsh char/char.tcl fragment $(1) $(2) build/char/$(1)/$(2) build/lef/$(1).lef build/extracted/$(1).spice > $$@.part \
+	  && mv $$@.part $$@
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(LIBERTY_CORNERS),$(eval $(call char_cell,$(cell),$(corner)))))
+
+define lib_corner
+build/lib/ibrel__$(1).lib: $(CELLS:%=build/char/%/$(1).lib) char/liberty.tcl
+	@mkdir -p $$(@D)
+	@tclsh char/char.tcl merge $(1) $$@ $(CELLS:%=build/char/%/$(1).lib)
+	@echo "liberty  $(1)"
+endef
+$(foreach corner,$(LIBERTY_CORNERS),$(eval $(call lib_corner,$(corner))))
+
+liberty: $(LIBERTY) ## Liberty of every cell at tt and ss, characterised on the extracted netlists
+
+liberty-views: $(LIBERTY) ## copy the characterised Liberty over the committed one in lib/
+	@mkdir -p lib && cp $(LIBERTY) lib/
+
 # Short pulses, reset removal and hold under a slow clock against the kit
 # twins, one job per circuit, condition and figure, on the extracted netlists.
 PROBE_JOBS := $(shell tclsh benches/probe.tcl jobs)
@@ -233,12 +268,8 @@ BLOCK_SOURCES := block/config.mk block/constraint.sdc $(wildcard block/rtl/*.v)
 
 block: $(BLOCK_FINAL)/6_final.gds ## place and route the block with the cells among kit cells
 
-$(BLOCK)/ibrel_stub.lib: block/stub_lib.tcl $(LEFS)
-	@mkdir -p $(@D)
-	@tclsh block/stub_lib.tcl $@ $(LEFS)
-
 # ORFS gets a make of its own, not our jobserver.
-$(BLOCK_FINAL)/6_final.gds: $(BLOCK_SOURCES) $(BLOCK)/ibrel_stub.lib $(LEFS) $(GDS)
+$(BLOCK_FINAL)/6_final.gds: $(BLOCK_SOURCES) build/lib/ibrel__tt_025C_1v80.lib $(LEFS) $(GDS)
 	@rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/reports $(BLOCK)/objects
 	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
@@ -251,7 +282,7 @@ block-picture: $(BLOCK_FINAL)/6_final.gds ## the block picture in block/
 	klayout -zz -r block/picture.py -rd gds=$< \
 	  -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp -rd png=block/ibrel_block.png
 
-signoff: all block kitonly ## build what sign-off reads and run signoff run signoff/ibrel.toml
+signoff: all liberty block kitonly ## build what sign-off reads and run signoff run signoff/ibrel.toml
 	signoff run signoff/ibrel.toml
 
 fault-rules: ## each layout fault of the last sign-off run caught by the rule it plants
@@ -263,11 +294,12 @@ rules-report: ## doc/rules.rst, the rule table against the installed deck
 # Each stage prints its time, which .ci/run collects.
 timed = s=$$(date +%s); $(2); r=$$?; echo "time  $(1)  $$(( $$(date +%s) - s )) s"; exit $$r
 
-test: ## check, build, bench, energy, block, sign-off and the fault rules, each stage timed
+test: ## check, build, bench, energy, Liberty, block, sign-off and the fault rules, each stage timed
 	@$(call timed,check,$(MAKE) --no-print-directory check)
 	@$(call timed,build,$(MAKE) --no-print-directory -j$(JOBS) all)
 	@$(call timed,bench,$(MAKE) --no-print-directory bench)
 	@$(call timed,energy,$(MAKE) --no-print-directory -j$(JOBS) energy)
+	@$(call timed,liberty,$(MAKE) --no-print-directory -j$(JOBS) liberty)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(call timed,fault-rules,$(MAKE) --no-print-directory fault-rules)

@@ -49,26 +49,20 @@ namespace eval energy {
 
 
 
-# ports of a subcircuit in the given netlists, continuation lines joined
+# ports of a subcircuit, which the bench must be able to drive
 proc energy::ports {cell netlists} {
-    foreach netlist $netlists {
-        set text [regsub -all {\n\+} [slurp $netlist] " "]
-        if {[regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text - ports]} {
-            set ports [string toupper [string trim $ports]]
-            foreach port $ports {
-                if {$port ni [concat $energy::inputs $energy::supplies $energy::outputs]} {
-                    error "$cell has port $port, which the bench cannot drive"
-                }
-            }
-            foreach port {CLK D Q VPWR VGND} {
-                if {$port ni $ports} {
-                    error "$cell has no $port port"
-                }
-            }
-            return $ports
+    set ports [subckt_ports $cell $netlists]
+    foreach port $ports {
+        if {$port ni [concat $energy::inputs $energy::supplies $energy::outputs]} {
+            error "$cell has port $port, which the bench cannot drive"
         }
     }
-    error "no .subckt $cell in [join $netlists {, }]"
+    foreach port {CLK D Q VPWR VGND} {
+        if {$port ni $ports} {
+            error "$cell has no $port port"
+        }
+    }
+    return $ports
 }
 
 # levels captured at edge k

@@ -17,10 +17,10 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(IBREL_ROOT)/block/rtl/ibrel_block.v
 export SDC_FILE = $(IBREL_ROOT)/block/constraint.sdc
 
-# the Ibrel cells as now drawn, with the timing-free view
+# the Ibrel cells as now drawn and characterised, at the platform's corner
 export ADDITIONAL_LEFS = $(foreach cell,$(IBREL_CELLS),$(IBREL_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(IBREL_CELLS),$(IBREL_ROOT)/build/gds/$(cell).gds)
-export ADDITIONAL_LIBS = $(IBREL_ROOT)/build/block/ibrel_stub.lib
+export ADDITIONAL_LIBS = $(IBREL_ROOT)/build/lib/ibrel__tt_025C_1v80.lib
 
 export CORE_UTILIZATION = 60
 export CORE_ASPECT_RATIO = 1

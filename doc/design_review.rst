@@ -34,7 +34,7 @@ Findings of the first review
      - A ``vectors`` sequence on ibrel_edfbbp_1 would turn off sign-off's re-simulation of its constraints and pulse widths, so a swapped recovery edge would pass.
      - wrong result
      - No cell sets ``vectors``. The release order of SET_B and RESET_B is shown by a bench on the extracted netlist with spec rows, and a release at the same instant is not modelled.
-     - No cell sets ``vectors`` in the sign-off configuration, so arcs in ``signoff run`` re-simulates the constraints of each cell once it has Liberty. The release order is shown by the benches ibrel_edfbbp_1_release_reset and ibrel_edfbbp_1_release_set, whose 16 spec rows the spec check of ``signoff run`` holds on the extracted netlist at tt_025C_1v80 and ss_100C_1v60. The document of ibrel_edfbbp_1 says that a release at the same instant is not modelled. The characteriser fault comes with the characteriser (step 6), as ``fault:setup-recovery-swap``.
+     - No cell sets ``vectors`` in the sign-off configuration, so arcs in ``signoff run`` re-simulates the constraints of each cell once it has Liberty. The release order is shown by the benches ibrel_edfbbp_1_release_reset and ibrel_edfbbp_1_release_set, whose 16 spec rows the spec check of ``signoff run`` holds on the extracted netlist at tt_025C_1v80 and ss_100C_1v60. The document of ibrel_edfbbp_1 says that a release at the same instant is not modelled. The fault ``recovery_swap`` patches the characteriser to take the recovery of ibrel_edfbbp_1 from the wrong CLK edge, and must fail the arcs item of that recovery.
    * - R5
      - Clock-pin energy taken as the charge into CLK over a whole cycle comes out near zero, because the charge flows back on the falling edge.
      - wrong result
@@ -49,7 +49,7 @@ Findings of the first review
      - About 1,600 transients per cell and corner, with about 11 s of model loading in every ngspice process, cost three times the characterisation budget, and 13 cells at two corners overrun an hour of CI on two cores.
      - blocks at growth
      - The budget is a count of transients. Decks include the combined models directly, one process runs a whole sweep, constraints use a bracketed secant search, Liberty is merged from one fragment per cell and corner, and ff is priced before it is added.
-     - The stage times that the CI script prints on every run. The characteriser and the transient target are not built yet, as ``char:characteriser``, ``budget:transients`` and ``corner:ff_n40C_1v95``.
+     - The stage times that the CI script prints on every run. The transient target is not built yet, as ``budget:transients`` and ``corner:ff_n40C_1v95``; the characteriser's stage is timed as ``liberty``.
    * - R8
      - Magic grows nsdm, psdm and hvtp only around devices, so the implant edges stop inside the cell and nsdm.1, psdm.1 and hvtp.2 fail against a neighbour.
      - costly
@@ -114,7 +114,7 @@ The plan changed after the first cell landed. The energy bench moved ahead of th
      - Setup figures steer the study and the report, but nothing checked them. A search with the sense of D swapped is off by about 2x (edfxtp_1 at tt: 120 ps D rising, 244 ps D falling in the kit Liberty).
      - wrong result
      - One kit cell's setup, D rising and D falling, is compared with its Liberty at the same slews, tightly enough to catch 2x or a swap.
-     - Test energy-5.4 holds the bench's setup of edfxtp_1 at 10 ps slews to the tt Liberty within 35% for each sense, and energy-5.5 shows that the Liberty reader takes the two senses apart. Tying the bench's setup to our own Liberty waits for the characteriser, ``char:characteriser``.
+     - Test energy-5.4 holds the bench's setup of edfxtp_1 at 10 ps slews to the tt Liberty within 35% for each sense, and energy-5.5 shows that the Liberty reader takes the two senses apart. The bench's setup is not yet compared with our own Liberty, whose setup sign-off's arcs check simulates again.
 
 Second review
 -------------

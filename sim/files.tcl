@@ -19,3 +19,14 @@ proc sim::spit {path text} {
     puts -nonewline $stream $text
     close $stream
 }
+
+# ports of a subcircuit in the given netlists, continuation lines joined
+proc sim::subckt_ports {cell netlists} {
+    foreach netlist $netlists {
+        set text [regsub -all {\n\+} [slurp $netlist] " "]
+        if {[regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text - ports]} {
+            return [string toupper [string trim $ports]]
+        }
+    }
+    error "no .subckt $cell in [join $netlists {, }]"
+}

@@ -28,7 +28,7 @@ proc sim::measures {output wanted {optional {}}} {
             {(?i)error|fatal|could not|cannot|can't|unable|not found|undefined|aborted|too small|no such|failed|singular}] {
         set line [string trim [lindex $lines $index]]
         if {([regexp {^Error: measure\s+(\w+)\s} $line - name]
-                || [regexp {^\.meas\s+tran\s+(\w+)\s.*failed!$} $line - name])
+                || [regexp {^\.?meas\s+tran\s+(\w+)\s.*failed!$} $line - name])
                 && [string tolower $name] in $optional} {
             continue
         }

@@ -1,0 +1,145 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set temp [makeDirectory char_runs]
+set tt tt_025C_1v80
+
+source [file join $root tests helpers.tcl]
+source [file join $root char char.tcl]
+
+# extracted kit cells for the hand checks
+proc kit_netlist {cell} {
+    set netlist [file join $::temp kit $cell.spice]
+    if {![file exists $netlist]} {
+        exec signoff extract [file join $::root signoff ibrel.toml] $cell \
+            --to [file join $::temp kit] --out [file join $::temp extract_$cell] > [file join $::temp extract.log] 2>@1
+    }
+    return $netlist
+}
+
+proc hand {deck cell replacements name} {
+    set header [sim::header $::tt]
+    set text [string map [list @HEADER@ $header @NETLIST@ [kit_netlist $cell] {*}$replacements] \
+        [slurp [file join $::cases $deck]]]
+    sim::ngspice [file join $::temp hand] $name $text
+}
+
+# echoed figures of a search, one of them changed
+proc search_values {args} {
+    dict merge {end_low 0.0 end_high 1.8 nominal 5e-10 limit_fail 1.0e-10 limit_pass 1.01e-10 limit_tol 2e-12
+        push_fail 1.2e-10 push_pass 1.21e-10 push_tol 2.4e-12} $args
+}
+
+# stuck stand-in
+set stuck [file join $cases char_stuck.spice]
+
+test char-1.1 {a run whose Q does not follow the clock fails} -body {
+    set facts [char::facts ibrel_dfbbp_lc_1 [list $stuck]]
+    char::delay_tables $facts $tt {0.1e-9} {5e-15} [file join $temp stuck]
+} -returnCodes error -match glob -result {ngspice reports: Error: measure  d_clk_q_rise_*}
+
+test char-1.2 {a search whose working end fails fails, rather than giving its last guess} -body {
+    set facts [char::facts ibrel_dfbbp_lc_1 [list $stuck]]
+    dict set facts load 5e-15
+    char::search $facts $tt {setup D rise} 0.1e-9 0.1e-9 [file join $temp stuck] stuck_search
+} -returnCodes error -result {setup D rise fails still at 2400.0 ps}
+
+test char-1.3 {a search whose failing end works fails} -body {
+    char::search_result {setup D rise} [search_values end_low 1.8] 1 1 1.8 -2.4e-9 2.4e-9
+} -returnCodes error -result {setup D rise works already at -2400.0 ps}
+
+test char-1.4 {a bracket left open after its trials fails} -body {
+    char::search_result {setup D rise} [search_values limit_pass 1.2e-10] 1 1 1.8 -2.4e-9 2.4e-9
+} -returnCodes error -match glob -result {setup D rise: the bracket of its capture limit does not close in *}
+
+test char-1.5 {a missing figure of a search fails} -body {
+    char::search_result {setup D rise} [dict remove [search_values] push_pass] 1 1 1.8 -2.4e-9 2.4e-9
+} -returnCodes error -result {setup D rise: the search printed no number for push_pass}
+
+test char-1.6 {a garbled figure of a search fails} -body {
+    sim::measures "end_low = 1.2.3E-9" {end_low}
+} -returnCodes error -result {measure end_low is garbled: '1.2.3E-9'}
+
+test char-1.7 {a figure the search did not print fails} -body {
+    sim::measures "end_low = 0\nend_high = 1.8" {end_low end_high limit_fail}
+} -returnCodes error -result {measure limit_fail is missing}
+
+# stated values
+
+test char-2.1 {the push-out point is stated where it works and is disturbed 30% short} -body {
+    format %.4e [char::stated {100e-12 101e-12} 120e-12]
+} -result 1.2000e-10
+
+test char-2.2 {a push-out point past the greatest such value gives way to it} -body {
+    format %.4e [char::stated {100e-12 101e-12} 200e-12]
+} -result 1.4000e-10
+
+test char-2.3 {a negative limit takes 30% short away from zero} -body {
+    format %.4e [char::stated {-130e-12 -129e-12} ""]
+} -result -1.1550e-10
+
+test char-2.4 {no value works and is disturbed 30% short at a zero limit} -body {
+    char::stated {0 1e-13} ""
+} -returnCodes error -match glob -result {no value works and is disturbed 30% short:*}
+
+test char-2.5 {a value just below the least working setting fails the check} -body {
+    char::check_value setup {value 0.9999e-10 limit {0.9e-10 1e-10}}
+} -returnCodes error -match glob -result {setup: 99.99 ps is below 100.00 ps, the least setting that works}
+
+test char-2.6 {a value whose 30% short lies just above the greatest failing setting fails the check} -body {
+    char::check_value setup {value 1.4e-10 limit {0.979e-10 0.98e-10}}
+} -returnCodes error -match glob -result {setup: 30% short of 140.00 ps is 98.00 ps, above 97.90 ps*}
+
+test char-2.7 {a value inside both conditions passes the check} -body {
+    char::check_value setup {value 1.4e-10 limit {0.981e-10 0.982e-10}}
+} -result {}
+
+test char-2.8 {the worse of two pulse tables is kept, in both orders} -body {
+    set a {{{value 2e-10 limit {1.5e-10 1.6e-10}}}}
+    set b {{{value 3e-10 limit {2.2e-10 2.5e-10}}}}
+    lmap order {{x y} {y x}} {format %.3f [lindex [char::constraint_rows [dict create x $a y $b] $order] 0 0]}
+} -result {0.300 0.300}
+
+# leakage states
+
+test char-3.1 {a state that the asynchronous pins force is listed once, the dominant pin winning} -body {
+    set facts [char::port_facts ibrel_dfbbp_lc_1 {CLK D RESET_B SET_B VGND VNB VPB VPWR Q Q_N}]
+    list [llength [char::leakage_states $facts]] \
+        [char::forced $facts {CLK 0 D 0 RESET_B 0 SET_B 0}] \
+        [char::forced [dict replace $facts dominant RESET_B] {CLK 0 D 0 RESET_B 0 SET_B 0}] \
+        [char::forced $facts {CLK 0 D 0 RESET_B 1 SET_B 1}]
+} -result {20 1 0 {}}
+
+# hand checks
+
+test char-4.1 {one CLK to Q point is within 2 ps of a deck written by hand} -body {
+    set cell sky130_fd_sc_hd__dfrtp_1
+    set facts [char::prepare $cell $tt [list [kit_netlist $cell]]]
+    set slew [lindex [dict get $facts indices transitions] 3]
+    set load [lindex [dict get $facts indices loads] 2]
+    set tables [char::delay_tables $facts $tt [list $slew] [list $load] [file join $temp delays]]
+    set ours [lindex [dict get $tables {CLK Q rise} {1 1}] 0]
+    set output [hand char_hand_clock_to_q.sp $cell [list @SLEW@ [sim::number $slew] @LOAD@ [sim::number $load]] clock_to_q]
+    set theirs [expr {[dict get [sim::measures $output q_cross] q_cross] - 10e-9}]
+    puts [format "clock to Q: characteriser %.2f ps, hand deck %.2f ps" [expr {$ours * 1e12}] [expr {$theirs * 1e12}]]
+    expr {abs($ours - $theirs) < 2e-12}
+} -result 1
+
+test char-4.2 {the non_seq setup of RESET_B works at its value and is disturbed 30% short, by a second deck} -body {
+    set cell sky130_fd_sc_hd__dfbbp_1
+    set facts [char::prepare $cell $tt [list [kit_netlist $cell]]]
+    set found [char::search $facts $tt {nonseq_setup RESET_B rise} 10e-12 10e-12 [file join $temp nonseq] nonseq]
+    set value [dict get $found value]
+    set short [expr {$value - 0.3 * abs($value)}]
+    set levels {}
+    foreach setting [list $value $short] name {at short} {
+        set output [hand char_hand_nonseq.sp $cell [list @SETTING@ [sim::number $setting]] nonseq_$name]
+        lappend levels [expr {[dict get [sim::measures $output q_end] q_end] / 1.8 > 0.5}]
+    }
+    puts [format "non_seq setup of RESET_B: %.1f ps" [expr {$value * 1e12}]]
+    set levels
+} -result {1 0}
+
+cleanupTests

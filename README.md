@@ -30,9 +30,11 @@ The other cells of the plan follow in later releases.
     make test
     make help
 
-`make` draws every cell from its sources into build/: the schematic netlists (build/netlist), the GDS (build/gds) and the LEF (build/lef), and it writes each cell's schematic picture into doc/. `make help` lists every target with a line each. `make test` runs our tcltest suite (`make check`), builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), places and routes the block (`make block`), runs `signoff run signoff/ibrel.toml` whole, and then holds each layout fault of that run to the rule it plants (`make fault-rules`). CI runs `make test` too.
+`make` draws every cell from its sources into build/: the schematic netlists (build/netlist), the GDS (build/gds) and the LEF (build/lef), and it writes each cell's schematic picture into doc/. `make help` lists every target with a line each. `make test` runs our tcltest suite (`make check`), builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), characterises every cell into Liberty at both corners (`make liberty`), places and routes the block (`make block`), runs `signoff run signoff/ibrel.toml` whole, and then holds each layout fault of that run to the rule it plants (`make fault-rules`). CI runs `make test` too.
 
 JOBS sets the number of parallel jobs of the build and energy stages of `make test` and the NUM_CORES of the block's flow, and it defaults to the number of cores. From a clean clone, `make test` took 380 s with JOBS=8 on 8 cores (commit 04f2313) and 539 s with JOBS=2 (commit 3f4bcf0), and its stages took 108, 1, 3, 83, 141 and 44 s and 96, 2, 4, 249, 141 and 46 s (check, build, bench, energy, block, signoff).
+
+The characteriser in char/ writes Liberty for every cell at tt_025C_1v80 and ss_100C_1v60, one make job per cell, corner and part: the delay and output transition tables, the pin capacitances and input energies, leakage in every input state, and each constraint table. Each constraint search finds the capture limit and the 10% push-out point in one ngspice process and states a value that works and is disturbed 30% short of itself, which the Liberty writer checks again for every value. `make liberty` writes build/lib/, and `make liberty-views` copies it over the committed lib/, which sign-off holds equal to the rebuilt one.
 
 Every spacing in the layouts comes from the rule table in rules/sky130.tcl, which tests/rules.test holds to the drc section of the installed Magic technology file, and `make rules-report` writes the comparison into doc/ as the document Rule table against the kit.
 
@@ -50,7 +52,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 
 ## Using the cells in a flow
 
-A designer can take three views to an ORFS or LibreLane flow today: the LEF under lef/, the GDS that `make` writes into build/gds/, and the functional Verilog models under verilog/. Two are missing. There is no Liberty yet, because the characteriser is not built, so a flow has no timing or power for the cells. There is no yosys map file either, and since `dfflibmap` never picks an enable flop with set or reset by itself, RTL has to instantiate the cells by name. The block in block/ places and routes them with a timing-free view that block/stub_lib.tcl writes from the LEF, which is enough for placement and routing but not for timing.
+A designer can take four views to an ORFS or LibreLane flow today: the LEF under lef/, the GDS that `make` writes into build/gds/, the functional Verilog models under verilog/, and the Liberty under lib/ at tt_025C_1v80 and ss_100C_1v60. The Liberty is characterised on the netlists that `signoff extract` writes, and what sign-off still finds in it stands in signoff/pending. One view is missing: there is no yosys map file, and since `dfflibmap` never picks an enable flop with set or reset by itself, RTL has to instantiate the cells by name. The Verilog models have no specify block yet.
 
 ## Tools
 
@@ -78,6 +80,8 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 | layout/ | Magic Tcl drawing scripts, one per cell, with shared procedures in layout/lib/ and, in layout/study/, the device rows of cells placed alone for their least width |
 | rules/ | the rule table with its reader of the kit's drc deck, the kit edge measurements, the LEF reader with the template's width limit, and the step that holds each layout fault to its rule |
 | lef/ | the committed LEF, rebuilt on every run and held equal to the committed copy by sign-off |
+| char/ | the characteriser, which runs each cell's arcs, constraints, capacitance, leakage and energy on its extracted netlist, and its Liberty writer |
+| lib/ | the committed Liberty at each corner, rebuilt by `make liberty` and held equal to the committed copy by sign-off |
 | verilog/ | the functional Verilog model of each cell, kept as source, which nothing rebuilds |
 | benches/ | ngspice benches for function, energy, state sequences, short pulses and the topology study |
 | sim/ | the simulation layer that the benches share: files, corners and model headers, sources and charge meters, the ngspice runner and .meas reader, report tables |
