@@ -271,6 +271,7 @@ block: $(BLOCK_FINAL)/6_final.gds ## place and route the block with the cells am
 # ORFS gets a make of its own, not our jobserver.
 $(BLOCK_FINAL)/6_final.gds: $(BLOCK_SOURCES) build/lib/ibrel__tt_025C_1v80.lib $(LEFS) $(GDS)
 	@rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/reports $(BLOCK)/objects
+	@mkdir -p $(BLOCK)
 	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
 	  IBREL_ROOT=$(CURDIR) NUM_CORES=$(JOBS) \
