@@ -35,7 +35,7 @@ tests/char.test runs the characteriser on a stand-in whose Q never moves (a dela
 Results
 -------
 
-In a ``signoff run --only liberty,logic,arcs,rebuilt`` on the Liberty of the working tree that became the commit adding the characteriser, every item of logic passed, and every arcs item passed: each delay and slew table at its grid point and bends, every setup, hold, recovery, removal and pulse width working at its value and disturbed 30% short, and the capacitances, leakage and energies within their factor. Liberty was read by OpenSTA and Yosys; its one open item is that the Verilog models have no specify delays (``verilog:specify`` in signoff/pending). That run of ``make liberty`` took 14 min on 8 jobs and 108 min of processor time.
+In a ``signoff run --only liberty,logic,arcs,rebuilt`` on the Liberty of the working tree that became the commit adding the characteriser, every item of logic passed, and every arcs item passed: each delay and slew table at its grid point and bends, every setup, hold, recovery, removal and pulse width working at its value and disturbed 30% short, and the capacitances, leakage and energies within their factor. Liberty was read by OpenSTA and Yosys; its one open item is that the Verilog models have no specify delays (``verilog:specify`` in signoff/pending). That run of ``make liberty`` took 14 min on 8 jobs and 108 min of processor time. In the CI run at commit e042ed8, the Liberty stage of ``make test`` took 811 s on 8 cores, and sign-off passed logic (21 items), arcs (248 items), rebuilt and all seven faults, with liberty open on the specify delays alone.
 
 The first run before that found three faults that the characteriser now avoids: SET_B and RESET_B arcs were measured in one side state where sign-off takes the slowest, the CLK low pulse was searched for loading 1 only where loading 0 needs longer, and the output energy of an event counted the load of the other output where it rose.
 
