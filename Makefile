@@ -152,6 +152,7 @@ build/char/$(1)/$(2)/$(3).tcl: build/extracted/$(1).spice $(CHAR_SOURCES)
 endef
 
 define char_cell
+$(if $(call char_parts,$(1)),,$(error char/char.tcl listed no parts of $(1)))
 $(foreach part,$(call char_parts,$(1)),$(eval $(call char_part,$(1),$(2),$(part))))
 build/char/$(1)/$(2).lib: $(foreach part,$(call char_parts,$(1)),build/char/$(1)/$(2)/$(part).tcl) build/lef/$(1).lef char/liberty.tcl
 	@tclsh char/char.tcl fragment $(1) $(2) build/char/$(1)/$(2) build/lef/$(1).lef build/extracted/$(1).spice > $$@.part \
