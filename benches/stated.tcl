@@ -1,0 +1,242 @@
+# Stated constraints of the committed Liberty, tried on the extracted cell in
+# side states that sign-off's arcs check does not take. Each trial is a deck
+# written here, apart from the characteriser, and prints Q over VPWR after
+# the edge under test.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] sim sim.tcl]
+
+namespace eval ::stated {
+    namespace path ::sim
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # slew of the pins that no trial indexes, the kit Liberty's middle index
+    variable slew 0.1224745e-9
+    variable load 0.5e-15
+
+    # Trials of each cell: name, kind, pin, sense of the constraint table,
+    # and the grid point as (CLK transition, pin transition) indices.
+    variable trials {
+        ibrel_edfrtp_1 {
+            {de_setup_rise_q1 enable_setup DE rise 1 1}
+            {reset_recovery_clocked recovery_clocked RESET_B rise 2 2}
+        }
+        ibrel_edfbbp_1 {
+            {de_setup_rise_q1 enable_setup DE rise 1 1}
+            {de_setup_fall_q1 enable_setup DE fall 2 2}
+            {reset_recovery_clocked recovery_clocked RESET_B rise 2 2}
+            {set_recovery_clocked recovery_clocked SET_B rise 2 2}
+        }
+        ibrel_dfbbp_lc_1 {
+            {reset_recovery_clocked recovery_clocked RESET_B rise 2 2}
+            {set_recovery_clocked recovery_clocked SET_B rise 2 2}
+        }
+    }
+}
+
+# The numbers of one Liberty attribute list such as index_1("0.01, 0.5").
+proc stated::numbers {text what} {
+    set values [lmap value [split $text ,] {string trim $value}]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what holds '$value', which is not a number"
+        }
+    }
+    return $values
+}
+
+# One constraint table of a cell's pin from a Liberty text, as
+# {index_1 index_2 rows} in ns.
+proc stated::constraint_table {text cell pin type table} {
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "no cell $cell in the Liberty"
+    }
+    set end [string first "cell (\"" $text [expr {$start + 1}]]
+    set body [string range $text $start [expr {$end < 0 ? "end" : $end - 1}]]
+    set at [string first "pin (\"$pin\")" $body]
+    if {$at < 0} {
+        error "$cell has no pin $pin in the Liberty"
+    }
+    set next [string first "pin (\"" $body [expr {$at + 1}]]
+    set body [string range $body $at [expr {$next < 0 ? "end" : $next - 1}]]
+    set found {}
+    foreach {group related kind} [regexp -all -inline \
+            {timing \(\) \{\s*related_pin : "(\w+)";\s*timing_type : "(\w+)";} $body] {
+        if {$related eq "CLK" && $kind eq $type} {
+            lappend found [string first $group $body]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell pin $pin has [llength $found] $type groups from CLK where one is expected"
+    }
+    set from [lindex $found 0]
+    set to [string first "timing ()" $body [expr {$from + 1}]]
+    set group [string range $body $from [expr {$to < 0 ? "end" : $to - 1}]]
+    set pattern [string cat $table {\s*\("\w+"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(([^)]*)\);}]
+    if {![regexp $pattern $group - one two values]} {
+        error "$cell pin $pin $type has no $table table"
+    }
+    set index_1 [numbers $one "$cell $pin $type index_1"]
+    set index_2 [numbers $two "$cell $pin $type index_2"]
+    set rows [lmap {- row} [regexp -all -inline {"([^"]*)"} $values] {numbers $row "$cell $pin $type values"}]
+    if {[llength $rows] != [llength $index_1]
+            || [llength [lsearch -all -not [lmap row $rows {llength $row}] [llength $index_2]]] > 0} {
+        error "$cell pin $pin $type $table is not [llength $index_1] by [llength $index_2]"
+    }
+    list $index_1 $index_2 $rows
+}
+
+# The stated value of a trial and its two slews, in seconds.
+proc stated::grid_point {text cell trial} {
+    lassign $trial name kind pin sense i j
+    set type [dict get {enable_setup setup_rising recovery_clocked recovery_rising} $kind]
+    lassign [constraint_table $text $cell $pin $type ${sense}_constraint] index_1 index_2 rows
+    if {$i < 1 || $i > [llength $index_1] || $j < 1 || $j > [llength $index_2]} {
+        error "$cell $name: no grid point ($i, $j) in a table of [llength $index_1] by [llength $index_2]"
+    }
+    list [expr {[lindex $rows $i-1 $j-1] * 1e-9}] [expr {[lindex $index_1 $i-1] * 1e-9}] \
+        [expr {[lindex $index_2 $j-1] * 1e-9}]
+}
+
+# A pwl from level first through events {time level}, each a straight ramp
+# centred on its time.
+proc stated::source {name first events slew} {
+    set half [expr {[ramp $slew] / 2}]
+    set points [list 0 [expr {$first ? "{vdd}" : 0}]]
+    set level $first
+    foreach {time value} $events {
+        lappend points [number [expr {$time - $half}]] [expr {$level ? "{vdd}" : 0}] \
+            [number [expr {$time + $half}]] [expr {$value ? "{vdd}" : 0}]
+        set level $value
+    }
+    return "v$name $name 0 pwl([join $points { }])"
+}
+
+# The deck of one trial. RESET_B is low at first, an edge at 2u loads the
+# stored level, CLK falls at 4u and the edge under test comes at 8u. An
+# enable trial stores Q = 1 and then turns D to 0; DE rising the stated
+# setup before the edge must load the 0, and DE falling must keep the 1. A
+# recovery trial holds its pin low through the first edge, which would load
+# the other level, and releases it the stated recovery before the edge under
+# test, which must load D.
+proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
+    variable slew
+    variable load
+    lassign $trial name kind pin sense
+    set unit [expr {max(2e-9, 2 * [ramp $clock_slew], 2 * [ramp $pin_slew])}]
+    set edge [expr {8 * $unit}]
+    set levels [dict create CLK 0 D 1 DE 1 SET_B 1 RESET_B 0]
+    set events [dict create RESET_B [list [expr {0.5 * $unit}] 1] \
+        CLK [list [expr {2 * $unit}] 1 [expr {4 * $unit}] 0 $edge 1]]
+    set slews [dict create CLK $clock_slew]
+    switch -- $kind {
+        enable_setup {
+            dict set events D [list [expr {5 * $unit}] 0]
+            if {$sense eq "rise"} {
+                dict set events DE [list [expr {5.5 * $unit}] 0 [expr {$edge - $value}] 1]
+            } else {
+                dict set events DE [list [expr {$edge - $value}] 0]
+            }
+            set stored 1
+            set expected [expr {$sense eq "rise" ? 0 : 1}]
+        }
+        recovery_clocked {
+            set stored [expr {$pin eq "SET_B"}]
+            dict set levels D [expr {!$stored}]
+            dict set levels $pin 0
+            dict set events $pin [list [expr {$edge - $value}] 1]
+            set expected [expr {!$stored}]
+        }
+        default {
+            error "no trial of kind $kind"
+        }
+    }
+    dict set slews $pin $pin_slew
+    set lines [list "* $name of $cell at the stated value [format %.1f [expr {$value * 1e12}]] ps" \
+        ".include $header" ".include $netlist" "vvpwr vpwr 0 {vdd}"]
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VGND - VNB {lappend nodes 0}
+            VPWR - VPB {lappend nodes vpwr}
+            Q - Q_N {
+                lappend nodes [node $port]
+                lappend lines "c[node $port] [node $port] 0 [number $load]"
+            }
+            default {
+                if {![dict exists $levels $port]} {
+                    error "$cell has a port $port that the trials do not drive"
+                }
+                lappend nodes [node $port]
+                set list [expr {[dict exists $events $port] ? [dict get $events $port] : {}}]
+                set ramp [expr {[dict exists $slews $port] ? [dict get $slews $port] : $slew}]
+                lappend lines [source [node $port] [dict get $levels $port] $list $ramp]
+            }
+        }
+    }
+    lappend lines "xdut $nodes $cell" \
+        ".tran 1p [number [expr {10 * $unit}]] 0 10p" \
+        ".meas tran q_before find par('v(q)/vdd') at=[number [expr {6 * $unit}]]" \
+        ".meas tran q_after find par('v(q)/vdd') at=[number [expr {9.9 * $unit}]]" .end
+    list [join $lines \n] $stored $expected
+}
+
+# Q over VPWR after the edge of each trial of a cell. The stored level must
+# be in place before the edge, or the trial tells nothing.
+proc stated::run {cell header netlist liberty folder} {
+    variable trials
+    if {![dict exists $trials $cell]} {
+        error "no trials for $cell"
+    }
+    set ports [subckt_ports $cell [list $netlist]]
+    set text [slurp $liberty]
+    set lines {}
+    foreach trial [dict get $trials $cell] {
+        set name [lindex $trial 0]
+        lassign [grid_point $text $cell $trial] value clock_slew pin_slew
+        lassign [deck $cell $ports $header $netlist $trial $value $clock_slew $pin_slew] deck stored
+        set values [measures [ngspice $folder $name $deck] {q_before q_after}]
+        set before [dict get $values q_before]
+        if {$stored ? $before < 0.9 : $before > 0.1} {
+            error "$name: Q is [format %.2f $before] of the supply before the edge, where $stored is stored"
+        }
+        lappend lines [format "%s = %.4f" $name [dict get $values q_after]]
+    }
+    return $lines
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            signoff {
+                if {[llength $argv] != 2} {
+                    error "usage: tclsh benches/stated.tcl signoff CELL"
+                }
+                foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+                    if {![info exists env($name)] || $env($name) eq ""} {
+                        error "$name is not set; sign-off runs this step"
+                    }
+                }
+                set liberty [file join $stated::root lib ibrel__$env(SIGNOFF_CORNER).lib]
+                puts [join [stated::run [lindex $argv 1] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+                    $liberty $env(SIGNOFF_DIR)] \n]
+            }
+            run {
+                if {[llength $argv] != 6} {
+                    error "usage: tclsh benches/stated.tcl run CELL CORNER LIBERTY NETLIST FOLDER"
+                }
+                lassign $argv - cell corner liberty netlist folder
+                file mkdir $folder
+                set header [file join [file normalize $folder] header.spice]
+                sim::spit $header [sim::header $corner]\n
+                puts [join [stated::run $cell $header [file normalize $netlist] $liberty $folder] \n]
+            }
+            default {
+                error "usage: tclsh benches/stated.tcl signoff|run ..."
+            }
+        }
+    } message]} {
+        puts stderr "stated: $message"
+        exit 1
+    }
+}

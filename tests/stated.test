@@ -1,0 +1,105 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set temp [makeDirectory stated_runs]
+
+source [file join $root tests helpers.tcl]
+source [file join $root benches stated.tcl]
+
+set liberty [slurp [file join $cases stated_cell.lib]]
+
+proc point {text cell trial} {
+    lmap value [stated::grid_point $text $cell $trial] {format %.4g $value}
+}
+
+# Liberty reader
+
+test stated-1.1 {the value and both slews of a grid point, by CLK and then pin transition} -body {
+    list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 1 2}] \
+        [point $liberty ibrel_edfrtp_1 {a enable_setup DE fall 2 1}] \
+        [point $liberty ibrel_edfrtp_1 {a recovery_clocked RESET_B rise 2 2}]
+} -result {{3.1e-10 1e-11 6e-10} {9e-11 5e-10 2e-11} {-1.65e-11 5e-10 6e-10}}
+
+test stated-1.2 {the last grid point is read, and one past it fails} -body {
+    list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 3 3}] \
+        [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 3 4}} message] $message \
+        [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0 1}} message] $message
+} -result {{2.4e-10 1.5e-09 1.6e-09} 1 {ibrel_edfrtp_1 a: no grid point (3, 4) in a table of 3 by 3} 1 {ibrel_edfrtp_1 a: no grid point (0, 1) in a table of 3 by 3}}
+
+test stated-1.3 {a cell missing from the Liberty fails} -body {
+    point $liberty ibrel_dfbbp_lc_1 {a recovery_clocked RESET_B rise 1 1}
+} -returnCodes error -result {no cell ibrel_dfbbp_lc_1 in the Liberty}
+
+test stated-1.4 {a pin missing from the cell fails} -body {
+    point $liberty ibrel_edfrtp_1 {a recovery_clocked SET_B rise 1 1}
+} -returnCodes error -result {ibrel_edfrtp_1 has no pin SET_B in the Liberty}
+
+test stated-1.5 {a timing group missing from the pin fails, even where another cell has it} -body {
+    point $liberty ibrel_edfbbp_1 {a enable_setup DE rise 1 1}
+} -returnCodes error -result {ibrel_edfbbp_1 pin DE has 0 setup_rising groups from CLK where one is expected}
+
+test stated-1.6 {a table missing from its group fails, rather than taking the next group's} -body {
+    point $liberty ibrel_edfrtp_1 {a recovery_clocked RESET_B fall 1 1}
+} -returnCodes error -result {ibrel_edfrtp_1 pin RESET_B recovery_rising has no fall_constraint table}
+
+test stated-1.7 {a second group of the same type fails} -body {
+    set text [string map {hold_rising setup_rising} $liberty]
+    point $text ibrel_edfrtp_1 {a enable_setup DE rise 1 1}
+} -returnCodes error -result {ibrel_edfrtp_1 pin DE has 2 setup_rising groups from CLK where one is expected}
+
+test stated-1.8 {a garbled value fails} -body {
+    set text [string map {0.3100000 0.31.0000} $liberty]
+    point $text ibrel_edfrtp_1 {a enable_setup DE rise 1 1}
+} -returnCodes error -result {ibrel_edfrtp_1 DE setup_rising values holds '0.31.0000', which is not a number}
+
+test stated-1.9 {a row short of its index fails} -body {
+    set text [string map {{"0.0400000, 0.1700000, 0.2400000"} {"0.0400000, 0.1700000"}} $liberty]
+    point $text ibrel_edfrtp_1 {a enable_setup DE rise 1 1}
+} -returnCodes error -result {ibrel_edfrtp_1 pin DE setup_rising rise_constraint is not 3 by 3}
+
+test stated-1.10 {a missing Liberty fails} -body {
+    stated::run ibrel_edfrtp_1 header.spice [file join $cases char_stuck.spice] [file join $temp none.lib] $temp
+} -returnCodes error -match glob -result {no .subckt ibrel_edfrtp_1 in *}
+
+# decks
+
+test stated-2.1 {an enable trial stores 1 with DE high, then DE rises the stated setup before the edge} -body {
+    lassign [stated::deck ibrel_edfrtp_1 {CLK D DE RESET_B VGND VNB VPB VPWR Q} h.spice n.spice \
+        {a enable_setup DE rise} 150e-12 10e-12 10e-12] deck stored expected
+    list $stored $expected [regexp -inline -line {^vde .*$} $deck] [regexp -inline -line {^vclk .*$} $deck]
+} -result {1 0 {{vde de 0 pwl(0 {vdd} 1.099167e-08 {vdd} 1.100833e-08 0 1.584167e-08 0 1.585833e-08 {vdd})}} {{vclk clk 0 pwl(0 0 3.991667e-09 0 4.008333e-09 {vdd} 7.991667e-09 {vdd} 8.008333e-09 0 1.599167e-08 0 1.600833e-08 {vdd})}}}
+
+test stated-2.2 {a recovery trial holds its pin through the first edge and releases it the stated value before the second} -body {
+    lassign [stated::deck ibrel_dfbbp_lc_1 {CLK D RESET_B SET_B VGND VNB VPB VPWR Q Q_N} h.spice n.spice \
+        {a recovery_clocked SET_B rise} -20e-12 10e-12 10e-12] deck stored expected
+    list $stored $expected [regexp -inline -line {^vset_b .*$} $deck] [regexp -inline -line {^vd .*$} $deck]
+} -result {1 0 {{vset_b set_b 0 pwl(0 0 1.601167e-08 0 1.602833e-08 {vdd})}} {{vd d 0 pwl(0 0)}}}
+
+test stated-2.3 {a port the trials do not drive fails} -body {
+    stated::deck ibrel_edfrtp_1 {CLK D DE SCE VGND VNB VPB VPWR Q} h.spice n.spice \
+        {a enable_setup DE rise} 150e-12 10e-12 10e-12
+} -returnCodes error -result {ibrel_edfrtp_1 has a port SCE that the trials do not drive}
+
+test stated-2.4 {an unknown kind of trial fails} -body {
+    stated::deck ibrel_edfrtp_1 {CLK D DE RESET_B VGND VNB VPB VPWR Q} h.spice n.spice \
+        {a removal_clocked RESET_B rise} 150e-12 10e-12 10e-12
+} -returnCodes error -result {no trial of kind removal_clocked}
+
+test stated-2.5 {a stand-in that does not store the level fails, rather than giving a figure} -body {
+    set text [string map {ibrel_edfrtp_1 ibrel_dfbbp_lc_1} $liberty]
+    set path [file join $temp lc.lib]
+    sim::spit $path $text
+    set header [file join $temp header.spice]
+    sim::spit $header [sim::header tt_025C_1v80]\n
+    set trials $stated::trials
+    dict set stated::trials ibrel_dfbbp_lc_1 {{de_setup_rise_q1 enable_setup DE rise 1 1}}
+    try {
+        stated::run ibrel_dfbbp_lc_1 $header [file join $cases char_stuck.spice] $path [file join $temp stuck]
+    } finally {
+        set stated::trials $trials
+    }
+} -returnCodes error -result {de_setup_rise_q1: Q is 0.00 of the supply before the edge, where 1 is stored}
+
+cleanupTests

@@ -83,7 +83,7 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 | char/ | the characteriser, which runs each cell's arcs, constraints, capacitance, leakage and energy on its extracted netlist, and its Liberty writer |
 | lib/ | the committed Liberty at each corner, rebuilt by `make liberty` and held equal to the committed copy by sign-off |
 | verilog/ | the functional Verilog model of each cell, kept as source, which nothing rebuilds |
-| benches/ | ngspice benches for function, energy, state sequences, short pulses and the topology study |
+| benches/ | ngspice benches for function, energy, state sequences, short pulses, the stated constraints in side states that sign-off's arcs check does not take, and the topology study |
 | sim/ | the simulation layer that the benches share: files, corners and model headers, sources and charge meters, the ngspice runner and .meas reader, report tables |
 | block/ | the routed block with its RTL, flow configuration and constraints |
 | signoff/ | the sign-off configuration with the one cell list, its limits and the pending list |
