@@ -516,7 +516,9 @@ proc char::leakage {facts corner folder} {
 # the time of the edge that the setting is measured from, the level Q must
 # reach and whether Q moves at that edge (then its delay shows push-out).
 # Settings grow toward safety: a larger setup, hold, recovery, removal,
-# pulse width or non_seq margin.
+# pulse width or non_seq margin. A fourth element names the side state: the
+# level stored before the edge for DE, and CLK idle or clocked while SET_B
+# or RESET_B is held.
 proc char::trial_events {kind facts x related_slew slew} {
     set unit [expr {max(2e-9, 2 * [ramp $related_slew], 2 * [ramp $slew])}]
     set first [dict create CLK 0 D 0 DE 1 SET_B 1 RESET_B 0]
@@ -542,11 +544,21 @@ proc char::trial_events {kind facts x related_slew slew} {
                 dict set events D [list [expr {1.3 * $unit}] [expr {!$up}] $at $up]
                 set moves 1
             } else {
-                # Q is 0 and D is 1 at the edge; DE high there loads D
-                dict set first DE [expr {!$up}]
-                dict set events DE [list $at $up]
-                dict set events D [list [expr {1.3 * $unit}] 1]
-                set expected $seen
+                # Q holds the stored level and D the other at the edge; DE
+                # high there loads D. To store 1, the first edge loads it
+                # with DE high before D and DE turn.
+                set stored [lindex $kind 3]
+                if {$stored} {
+                    dict set first D 1
+                    dict set first DE 1
+                    dict set events D [list [expr {1.3 * $unit}] 0]
+                    dict set events DE [expr {$up ? [list [expr {1.3 * $unit}] 0 $at 1] : [list $at 0]}]
+                } else {
+                    dict set first DE [expr {!$up}]
+                    dict set events DE [list $at $up]
+                    dict set events D [list [expr {1.3 * $unit}] 1]
+                }
+                set expected [expr {$seen ? !$stored : $stored}]
                 set moves $seen
             }
         }
@@ -559,7 +571,12 @@ proc char::trial_events {kind facts x related_slew slew} {
             if {$pin eq "RESET_B"} {
                 dict set events RESET_B {}
             }
-            dict set events CLK [list $edge 1]
+            # with CLK idle, or with an edge that the pin overrides
+            if {[lindex $kind 3] eq "clocked"} {
+                dict set events CLK [list $pre 1 [expr {2 * $unit}] 0 $edge 1]
+            } else {
+                dict set events CLK [list $edge 1]
+            }
             dict lappend events $pin [expr {$type eq "recovery" ? $edge - $x : $edge + $x}] 1
             set expected [expr {$type eq "recovery" ? !$forced : $forced}]
             set moves [expr {$type eq "recovery"}]
@@ -806,20 +823,28 @@ proc char::search_result {kind values expected moves vdd low high} {
     dict create limit $limit push $push value [stated $limit [lindex $push 1]]
 }
 
-# Every constraint table of a cell, each as {name kind grid}: grid 2 is the
-# related slews by the constrained slews, grid 1 the related slews alone.
+# Every constraint table of a cell, each as {name kinds grid}: a kind for
+# each side state searched, and grid 2 the related slews by the constrained
+# slews, grid 1 the related slews alone.
 proc char::constraint_tables {facts} {
     set tables {}
-    foreach pin [concat D [expr {[dict get $facts enable] ? "DE" : ""}]] {
+    foreach type {setup hold} {
+        foreach sense {rise fall} {
+            lappend tables [list ${type}_D_$sense [list $type D $sense] 2]
+        }
+    }
+    # DE with either level stored
+    if {[dict get $facts enable]} {
         foreach type {setup hold} {
             foreach sense {rise fall} {
-                lappend tables [list ${type}_${pin}_$sense [list $type $pin $sense] 2]
+                lappend tables [list ${type}_DE_$sense [list [list $type DE $sense 0] [list $type DE $sense 1]] 2]
             }
         }
     }
+    # SET_B and RESET_B with CLK idle and with an edge while the pin is held
     foreach pin [dict get $facts async] {
         foreach type {recovery removal} {
-            lappend tables [list ${type}_$pin [list $type $pin rise] 2]
+            lappend tables [list ${type}_$pin [list [list $type $pin rise idle] [list $type $pin rise clocked]] 2]
         }
         foreach clock {0 1} {
             set kinds {}
@@ -844,9 +869,21 @@ proc char::constraint_tables {facts} {
     return $tables
 }
 
+# The search result of the side state with the greatest value, which is
+# the least safe, since settings grow toward safety.
+proc char::worst {found} {
+    set worst ""
+    foreach entry $found {
+        if {$worst eq "" || [dict get $entry value] > [dict get $worst value]} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
 # One constraint table over the kit's constraint index: rows over the
 # related slews, each over the constrained slews (or one entry). A table of
-# several kinds, the side states of a pulse, keeps the greatest value.
+# several kinds, one for each side state, keeps the greatest value.
 proc char::constraint {facts corner table folder} {
     lassign $table name kinds grid
     if {[llength [lindex $kinds 0]] == 1} {
@@ -861,15 +898,10 @@ proc char::constraint {facts corner table folder} {
         set j 0
         foreach slew [expr {$grid == 2 ? $slews : [list $related]}] {
             incr j
-            set worst ""
             set k 0
-            foreach kind $kinds {
-                set found [search $facts $corner $kind $related $slew $folder ${name}_${i}_${j}_[incr k]]
-                if {$worst eq "" || [dict get $found value] > [dict get $worst value]} {
-                    set worst $found
-                }
-            }
-            lappend row $worst
+            lappend row [worst [lmap kind $kinds {
+                search $facts $corner $kind $related $slew $folder ${name}_${i}_${j}_[incr k]
+            }]]
         }
         lappend rows $row
     }

@@ -165,3 +165,19 @@ The same run measures each current a second way, from the time the device takes 
      - wrong result
      - The margin, the mean less 4.5 sigma over 30 fixed-seed mismatch samples, is taken at ss, ff, sf and fs, each at the supply and temperature extremes. A topology is kept only if it passes at all of them.
      - The topology study takes its margins at ss, ff, sf and fs, each at 1.60 V and 1.95 V and at -40 C and 100 C, and keeps a candidate only where every margin stays above zero. ibrel_edfrtp_1 has no ratioed write, because each of its storage nodes is written through a transmission gate while its feedback device is clocked off, so the case does not apply to it.
+
+Faults found in the shipped views
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - DE setup was searched with 0 stored only, recovery with CLK idle only, so stated values failed with 1 stored or after a clock edge during reset.
+     - Both side states searched, the worst stated.
+     - Spec rows of benches/stated.tcl.

@@ -112,6 +112,62 @@ test char-3.1 {a state that the asynchronous pins force is listed once, the domi
         [char::forced $facts {CLK 0 D 0 RESET_B 1 SET_B 1}]
 } -result {20 1 0 {}}
 
+# side states
+
+proc lc_facts {} {
+    char::port_facts ibrel_dfbbp_lc_1 {CLK D RESET_B SET_B VGND VNB VPB VPWR Q Q_N}
+}
+
+proc edfrtp_facts {} {
+    char::port_facts ibrel_edfrtp_1 {CLK D DE RESET_B VGND VNB VPB VPWR Q}
+}
+
+# event times and levels, rounded
+proc rounded {events} {
+    lmap value $events {format %.4g $value}
+}
+
+test char-5.1 {a DE setup with 1 stored loads it first, then turns D to 0 and DE low before DE rises} -body {
+    lassign [char::trial_events {setup DE rise 1} [edfrtp_facts] 0.2e-9 10e-12 10e-12] first events edge - expected moves
+    list [dict get $first D] [dict get $first DE] [rounded [dict get $events D]] [rounded [dict get $events DE]] \
+        [rounded [dict get $events CLK]] [rounded $edge] $expected $moves
+} -result {1 1 {2.6e-09 0} {2.6e-09 0 5.8e-09 1} {2e-09 1 4e-09 0 6e-09 1} 6e-09 0 1}
+
+test char-5.2 {with 1 stored, DE falling before the edge or rising after it keeps the 1} -body {
+    lmap kind {{setup DE fall 1} {hold DE rise 1}} {
+        lassign [char::trial_events $kind [edfrtp_facts] 0.2e-9 10e-12 10e-12] - events - - expected moves
+        list [rounded [dict get $events DE]] $expected $moves
+    }
+} -result {{{5.8e-09 0} 1 0} {{2.6e-09 0 6.2e-09 1} 1 0}}
+
+test char-5.3 {with 0 stored, DE high at the edge loads D = 1 and DE low keeps the 0} -body {
+    lmap kind {{setup DE rise 0} {hold DE rise 0}} {
+        lassign [char::trial_events $kind [edfrtp_facts] 0.2e-9 10e-12 10e-12] first events - - expected moves
+        list [dict get $first DE] [rounded [dict get $events DE]] [rounded [dict get $events D]] $expected $moves
+    }
+} -result {{0 {5.8e-09 1} {2.6e-09 1} 1 1} {0 {6.2e-09 1} {2.6e-09 1} 0 0}}
+
+test char-5.4 {a clocked recovery has an edge while the pin is held, and an idle one only the edge under test} -body {
+    lmap state {idle clocked} {
+        lassign [char::trial_events [list recovery RESET_B rise $state] [lc_facts] 0.1e-9 10e-12 10e-12] \
+            first events - - expected moves
+        list [dict get $first RESET_B] [dict get $first D] [rounded [dict get $events CLK]] [rounded [dict get $events RESET_B]] $expected $moves
+    }
+} -result {{0 1 {6e-09 1} {5.9e-09 1} 1 1} {0 1 {2e-09 1 4e-09 0 6e-09 1} {5.9e-09 1} 1 1}}
+
+test char-5.5 {DE tables search both stored levels and SET_B and RESET_B tables CLK idle and clocked} -body {
+    set tables [char::constraint_tables [dict replace [lc_facts] enable 1]]
+    lmap name {setup_D_rise setup_DE_rise hold_DE_fall recovery_SET_B removal_RESET_B} {
+        lindex [lsearch -inline -index 0 $tables $name] 1
+    }
+} -result {{setup D rise} {{setup DE rise 0} {setup DE rise 1}} {{hold DE fall 0} {hold DE fall 1}} {{recovery SET_B rise idle} {recovery SET_B rise clocked}} {{removal RESET_B rise idle} {removal RESET_B rise clocked}}}
+
+test char-5.6 {the side state with the greater value is kept, in both orders} -body {
+    set a {value -16.5e-12 limit {-17e-12 -16.6e-12}}
+    set b {value -11.7e-12 limit {-12e-12 -11.8e-12}}
+    lmap order [list [list $a $b] [list $b $a]] {format %.1f [expr {[dict get [char::worst $order] value] * 1e12}]}
+} -result {-11.7 -11.7}
+
 # hand checks
 
 test char-4.1 {one CLK to Q point is within 2 ps of a deck written by hand} -body {
