@@ -1,7 +1,7 @@
 # Stated constraints of the committed Liberty, tried on the extracted cell in
-# side states that sign-off's arcs check does not take. Each trial is a deck
-# written here, apart from the characteriser, and prints Q over VPWR after
-# the edge under test.
+# side states and at transitions that sign-off's arcs check does not take.
+# Each trial is a deck written here, apart from the characteriser, and prints
+# Q over VPWR after the edge under test.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] sim sim.tcl]
 
@@ -14,21 +14,27 @@ namespace eval ::stated {
     variable load 0.5e-15
 
     # Trials of each cell: name, kind, pin, sense of the constraint table,
-    # and the grid point as (CLK transition, pin transition) indices.
+    # and the CLK and pin transitions in ns, at which the value is read from
+    # the table as STA reads it.
     variable trials {
         ibrel_edfrtp_1 {
-            {de_setup_rise_q1 enable_setup DE rise 1 1}
-            {reset_recovery_clocked recovery_clocked RESET_B rise 2 2}
+            {de_setup_rise_q1 enable_setup DE rise 0.01 0.01}
+            {reset_recovery_clocked recovery_clocked RESET_B rise 0.5 0.5}
+            {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
+            {d_hold_rise_between hold_old D rise 1.0 0.1224745}
         }
         ibrel_edfbbp_1 {
-            {de_setup_rise_q1 enable_setup DE rise 1 1}
-            {de_setup_fall_q1 enable_setup DE fall 2 2}
-            {reset_recovery_clocked recovery_clocked RESET_B rise 2 2}
-            {set_recovery_clocked recovery_clocked SET_B rise 2 2}
+            {de_setup_rise_q1 enable_setup DE rise 0.01 0.01}
+            {de_setup_fall_q1 enable_setup DE fall 0.5 0.5}
+            {reset_recovery_clocked recovery_clocked RESET_B rise 0.5 0.5}
+            {set_recovery_clocked recovery_clocked SET_B rise 0.5 0.5}
+            {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
+            {d_hold_rise_between hold_old D rise 1.0 0.1224745}
         }
         ibrel_dfbbp_lc_1 {
-            {reset_recovery_clocked recovery_clocked RESET_B rise 2 2}
-            {set_recovery_clocked recovery_clocked SET_B rise 2 2}
+            {reset_recovery_clocked recovery_clocked RESET_B rise 1.5 1.5}
+            {set_recovery_clocked recovery_clocked SET_B rise 1.5 1.5}
+            {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
         }
     }
 }
@@ -86,16 +92,33 @@ proc stated::constraint_table {text cell pin type table} {
     list $index_1 $index_2 $rows
 }
 
-# The stated value of a trial and its two slews, in seconds.
-proc stated::grid_point {text cell trial} {
-    lassign $trial name kind pin sense i j
-    set type [dict get {enable_setup setup_rising recovery_clocked recovery_rising} $kind]
-    lassign [constraint_table $text $cell $pin $type ${sense}_constraint] index_1 index_2 rows
-    if {$i < 1 || $i > [llength $index_1] || $j < 1 || $j > [llength $index_2]} {
-        error "$cell $name: no grid point ($i, $j) in a table of [llength $index_1] by [llength $index_2]"
+# Linear interpolation in one index: the segment and the weight of its
+# upper end. A point outside the index fails, as no value is stated there.
+proc stated::segment {index x what} {
+    if {$x < [lindex $index 0] || $x > [lindex $index end]} {
+        error "$what $x ns lies outside the table's index [join $index {, }]"
     }
-    list [expr {[lindex $rows $i-1 $j-1] * 1e-9}] [expr {[lindex $index_1 $i-1] * 1e-9}] \
-        [expr {[lindex $index_2 $j-1] * 1e-9}]
+    for {set k 0} {$k < [llength $index] - 2 && $x > [lindex $index $k+1]} {incr k} {}
+    set low [lindex $index $k]
+    set high [lindex $index $k+1]
+    list $k [expr {($x - $low) / ($high - $low)}]
+}
+
+# The stated value of a trial as STA interpolates it, and its two slews,
+# in seconds.
+proc stated::stated_value {text cell trial} {
+    lassign $trial name kind pin sense clock pin_transition
+    set type [dict get {enable_setup setup_rising recovery_clocked recovery_rising hold_old hold_rising} $kind]
+    lassign [constraint_table $text $cell $pin $type ${sense}_constraint] index_1 index_2 rows
+    lassign [segment $index_1 $clock "$cell $name: CLK transition"] i u
+    lassign [segment $index_2 $pin_transition "$cell $name: $pin transition"] j v
+    set value 0
+    foreach di {0 1} wi [list [expr {1 - $u}] $u] {
+        foreach dj {0 1} wj [list [expr {1 - $v}] $v] {
+            set value [expr {$value + $wi * $wj * [lindex $rows $i+$di $j+$dj]}]
+        }
+    }
+    list [expr {$value * 1e-9}] [expr {$clock * 1e-9}] [expr {$pin_transition * 1e-9}]
 }
 
 # A pwl from level first through events {time level}, each a straight ramp
@@ -118,7 +141,9 @@ proc stated::source {name first events slew} {
 # setup before the edge must load the 0, and DE falling must keep the 1. A
 # recovery trial holds its pin low through the first edge, which would load
 # the other level, and releases it the stated recovery before the edge under
-# test, which must load D.
+# test, which must load D. A hold trial stores one level, turns D to the
+# other well before the edge under test and back the stated hold after it;
+# the edge must load the old level.
 proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
     variable slew
     variable load
@@ -139,6 +164,15 @@ proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
             }
             set stored 1
             set expected [expr {$sense eq "rise" ? 0 : 1}]
+        }
+        hold_old {
+            # the old level, the other from the one stored, reaches D well
+            # before the edge, and the new one the stated hold after it
+            set stored [expr {$sense eq "rise"}]
+            set old [expr {!$stored}]
+            dict set levels D $stored
+            dict set events D [list [expr {5 * $unit}] $old [expr {$edge + $value}] [expr {!$old}]]
+            set expected $old
         }
         recovery_clocked {
             set stored [expr {$pin eq "SET_B"}]
@@ -193,7 +227,7 @@ proc stated::run {cell header netlist liberty folder} {
     set lines {}
     foreach trial [dict get $trials $cell] {
         set name [lindex $trial 0]
-        lassign [grid_point $text $cell $trial] value clock_slew pin_slew
+        lassign [stated_value $text $cell $trial] value clock_slew pin_slew
         lassign [deck $cell $ports $header $netlist $trial $value $clock_slew $pin_slew] deck stored
         set values [measures [ngspice $folder $name $deck] {q_before q_after}]
         set before [dict get $values q_before]

@@ -11,52 +11,59 @@ source [file join $root benches stated.tcl]
 set liberty [slurp [file join $cases stated_cell.lib]]
 
 proc point {text cell trial} {
-    lmap value [stated::grid_point $text $cell $trial] {format %.4g $value}
+    lmap value [stated::stated_value $text $cell $trial] {format %.4g $value}
 }
 
-# Liberty reader
+# Liberty reader and interpolation
 
-test stated-1.1 {the value and both slews of a grid point, by CLK and then pin transition} -body {
-    list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 1 2}] \
-        [point $liberty ibrel_edfrtp_1 {a enable_setup DE fall 2 1}] \
-        [point $liberty ibrel_edfrtp_1 {a recovery_clocked RESET_B rise 2 2}]
-} -result {{3.1e-10 1e-11 6e-10} {9e-11 5e-10 2e-11} {-1.65e-11 5e-10 6e-10}}
+test stated-1.1 {the value and both slews at grid points, by CLK and then pin transition} -body {
+    list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0.01 0.6}] \
+        [point $liberty ibrel_edfrtp_1 {a enable_setup DE fall 0.5 0.02}] \
+        [point $liberty ibrel_edfrtp_1 {a recovery_clocked RESET_B rise 0.5 0.6}] \
+        [point $liberty ibrel_edfrtp_1 {a hold_old DE rise 0.01 0.02}]
+} -result {{3.1e-10 1e-11 6e-10} {9e-11 5e-10 2e-11} {-1.65e-11 5e-10 6e-10} {-9e-11 1e-11 2e-11}}
 
-test stated-1.2 {the last grid point is read, and one past it fails} -body {
-    list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 3 3}] \
-        [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 3 4}} message] $message \
-        [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0 1}} message] $message
-} -result {{2.4e-10 1.5e-09 1.6e-09} 1 {ibrel_edfrtp_1 a: no grid point (3, 4) in a table of 3 by 3} 1 {ibrel_edfrtp_1 a: no grid point (0, 1) in a table of 3 by 3}}
+test stated-1.2 {the last grid point is read, and a point just past either end fails} -body {
+    list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 1.5 1.6}] \
+        [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 1.5 1.6001}} message] $message \
+        [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0.0099 0.02}} message] $message
+} -result {{2.4e-10 1.5e-09 1.6e-09} 1 {ibrel_edfrtp_1 a: DE transition 1.6001 ns lies outside the table's index 0.0200000, 0.6000000, 1.6000000} 1 {ibrel_edfrtp_1 a: CLK transition 0.0099 ns lies outside the table's index 0.0100000, 0.5000000, 1.5000000}}
+
+test stated-1.11 {between grid points the value is interpolated as STA does, in each segment} -body {
+    list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0.255 0.31}] \
+        [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0.01 0.165}] \
+        [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 1.25 0.02}]
+} -result {{1.75e-10 2.55e-10 3.1e-10} {1.9e-10 1e-11 1.65e-10} {4.25e-11 1.25e-09 2e-11}}
 
 test stated-1.3 {a cell missing from the Liberty fails} -body {
-    point $liberty ibrel_dfbbp_lc_1 {a recovery_clocked RESET_B rise 1 1}
+    point $liberty ibrel_dfbbp_lc_1 {a recovery_clocked RESET_B rise 0.01 0.02}
 } -returnCodes error -result {no cell ibrel_dfbbp_lc_1 in the Liberty}
 
 test stated-1.4 {a pin missing from the cell fails} -body {
-    point $liberty ibrel_edfrtp_1 {a recovery_clocked SET_B rise 1 1}
+    point $liberty ibrel_edfrtp_1 {a recovery_clocked SET_B rise 0.01 0.02}
 } -returnCodes error -result {ibrel_edfrtp_1 has no pin SET_B in the Liberty}
 
 test stated-1.5 {a timing group missing from the pin fails, even where another cell has it} -body {
-    point $liberty ibrel_edfbbp_1 {a enable_setup DE rise 1 1}
+    point $liberty ibrel_edfbbp_1 {a enable_setup DE rise 0.01 0.02}
 } -returnCodes error -result {ibrel_edfbbp_1 pin DE has 0 setup_rising groups from CLK where one is expected}
 
 test stated-1.6 {a table missing from its group fails, rather than taking the next group's} -body {
-    point $liberty ibrel_edfrtp_1 {a recovery_clocked RESET_B fall 1 1}
+    point $liberty ibrel_edfrtp_1 {a recovery_clocked RESET_B fall 0.01 0.02}
 } -returnCodes error -result {ibrel_edfrtp_1 pin RESET_B recovery_rising has no fall_constraint table}
 
 test stated-1.7 {a second group of the same type fails} -body {
     set text [string map {hold_rising setup_rising} $liberty]
-    point $text ibrel_edfrtp_1 {a enable_setup DE rise 1 1}
+    point $text ibrel_edfrtp_1 {a enable_setup DE rise 0.01 0.02}
 } -returnCodes error -result {ibrel_edfrtp_1 pin DE has 2 setup_rising groups from CLK where one is expected}
 
 test stated-1.8 {a garbled value fails} -body {
     set text [string map {0.3100000 0.31.0000} $liberty]
-    point $text ibrel_edfrtp_1 {a enable_setup DE rise 1 1}
+    point $text ibrel_edfrtp_1 {a enable_setup DE rise 0.01 0.02}
 } -returnCodes error -result {ibrel_edfrtp_1 DE setup_rising values holds '0.31.0000', which is not a number}
 
 test stated-1.9 {a row short of its index fails} -body {
     set text [string map {{"0.0400000, 0.1700000, 0.2400000"} {"0.0400000, 0.1700000"}} $liberty]
-    point $text ibrel_edfrtp_1 {a enable_setup DE rise 1 1}
+    point $text ibrel_edfrtp_1 {a enable_setup DE rise 0.01 0.02}
 } -returnCodes error -result {ibrel_edfrtp_1 pin DE setup_rising rise_constraint is not 3 by 3}
 
 test stated-1.10 {a missing Liberty fails} -body {
@@ -77,6 +84,12 @@ test stated-2.2 {a recovery trial holds its pin through the first edge and relea
     list $stored $expected [regexp -inline -line {^vset_b .*$} $deck] [regexp -inline -line {^vd .*$} $deck]
 } -result {1 0 {{vset_b set_b 0 pwl(0 0 1.601167e-08 0 1.602833e-08 {vdd})}} {{vd d 0 pwl(0 0)}}}
 
+test stated-2.6 {a hold trial stores 1, turns D to 0 well before the edge and back to 1 the stated hold after it} -body {
+    lassign [stated::deck ibrel_edfrtp_1 {CLK D DE RESET_B VGND VNB VPB VPWR Q} h.spice n.spice \
+        {a hold_old D rise} -30e-12 10e-12 10e-12] deck stored expected
+    list $stored $expected [regexp -inline -line {^vd .*$} $deck]
+} -result {1 0 {{vd d 0 pwl(0 {vdd} 9.991667e-09 {vdd} 1.000833e-08 0 1.596167e-08 0 1.597833e-08 {vdd})}}}
+
 test stated-2.3 {a port the trials do not drive fails} -body {
     stated::deck ibrel_edfrtp_1 {CLK D DE SCE VGND VNB VPB VPWR Q} h.spice n.spice \
         {a enable_setup DE rise} 150e-12 10e-12 10e-12
@@ -94,7 +107,7 @@ test stated-2.5 {a stand-in that does not store the level fails, rather than giv
     set header [file join $temp header.spice]
     sim::spit $header [sim::header tt_025C_1v80]\n
     set trials $stated::trials
-    dict set stated::trials ibrel_dfbbp_lc_1 {{de_setup_rise_q1 enable_setup DE rise 1 1}}
+    dict set stated::trials ibrel_dfbbp_lc_1 {{de_setup_rise_q1 enable_setup DE rise 0.01 0.02}}
     try {
         stated::run ibrel_dfbbp_lc_1 $header [file join $cases char_stuck.spice] $path [file join $temp stuck]
     } finally {
