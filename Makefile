@@ -19,7 +19,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) $(wildcard rules/*.tcl)
 
-.PHONY: all netlists pictures layout lef liberty liberty-views probe probe-report extract kitonly energy energy-report views check bench block block-picture signoff fault-rules rules-report test clean np-ratio study study-report help
+.PHONY: all netlists pictures layout lef liberty liberty-views probe probe-report between between-report extract kitonly energy energy-report views check bench block block-picture signoff fault-rules rules-report test clean np-ratio study study-report help
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
@@ -193,6 +193,27 @@ build/probe/probe.rst: $(PROBE_RESULTS)
 
 probe-report: build/probe/probe.rst ## copy the last probe table into doc/
 	cp $< doc/probe_figures.rst
+
+# Constraints between the grid points of the committed Liberty, one job per
+# cell, corner and part, on the extracted netlists. Not part of make test.
+BETWEEN_JOBS := $(shell tclsh benches/between.tcl jobs)
+BETWEEN_RESULTS := $(BETWEEN_JOBS:%=build/between/%.txt)
+
+define between_job
+build/between/$(1).txt: build/extracted/$(firstword $(subst /, ,$(1))).spice $(CHAR_SOURCES) char/liberty.tcl benches/between.tcl
+	@rm -rf build/between/$(1).runs && mkdir -p $$(@D)
+	@tclsh benches/between.tcl measure $(subst /, ,$(1)) build/between/$(1).runs $$< > $$@.part && mv $$@.part $$@
+	@echo "between  $(subst /, ,$(1))"
+endef
+$(foreach job,$(BETWEEN_JOBS),$(eval $(call between_job,$(job))))
+
+between: build/between/between.rst ## constraints of the committed Liberty between its grid points
+
+build/between/between.rst: $(BETWEEN_RESULTS) $(wildcard lib/*.lib) benches/stated.tcl
+	@tclsh benches/between.tcl report $@ "make between" $(BETWEEN_RESULTS)
+
+between-report: build/between/between.rst ## copy the last table of constraints between grid points into doc/
+	cp $< doc/between_figures.rst
 
 # Topology study on schematic netlists, with the kit twins' netlists from the
 # kit's SPICE. It is not part of make test, only its tests are.

@@ -22,6 +22,7 @@ namespace eval ::stated {
             {reset_recovery_clocked recovery_clocked RESET_B rise 0.5 0.5}
             {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
             {d_hold_rise_between hold_old D rise 1.0 0.1224745}
+            {d_hold_rise_fast_clock hold_old D rise 0.255 0.01}
         }
         ibrel_edfbbp_1 {
             {de_setup_rise_q1 enable_setup DE rise 0.01 0.01}
@@ -30,6 +31,7 @@ namespace eval ::stated {
             {set_recovery_clocked recovery_clocked SET_B rise 0.5 0.5}
             {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
             {d_hold_rise_between hold_old D rise 1.0 0.1224745}
+            {d_hold_rise_fast_clock hold_old D rise 0.255 0.01}
         }
         ibrel_dfbbp_lc_1 {
             {reset_recovery_clocked recovery_clocked RESET_B rise 1.5 1.5}
@@ -51,8 +53,9 @@ proc stated::numbers {text what} {
 }
 
 # One constraint table of a cell's pin from a Liberty text, as
-# {index_1 index_2 rows} in ns.
-proc stated::constraint_table {text cell pin type table} {
+# {index_1 index_2 rows} in ns. A table of one index has no index_2 and one
+# row.
+proc stated::constraint_table {text cell pin type table {related CLK}} {
     set start [string first "cell (\"$cell\")" $text]
     if {$start < 0} {
         error "no cell $cell in the Liberty"
@@ -66,28 +69,29 @@ proc stated::constraint_table {text cell pin type table} {
     set next [string first "pin (\"" $body [expr {$at + 1}]]
     set body [string range $body $at [expr {$next < 0 ? "end" : $next - 1}]]
     set found {}
-    foreach {group related kind} [regexp -all -inline \
+    foreach {group from kind} [regexp -all -inline \
             {timing \(\) \{\s*related_pin : "(\w+)";\s*timing_type : "(\w+)";} $body] {
-        if {$related eq "CLK" && $kind eq $type} {
+        if {$from eq $related && $kind eq $type} {
             lappend found [string first $group $body]
         }
     }
     if {[llength $found] != 1} {
-        error "$cell pin $pin has [llength $found] $type groups from CLK where one is expected"
+        error "$cell pin $pin has [llength $found] $type groups from $related where one is expected"
     }
     set from [lindex $found 0]
     set to [string first "timing ()" $body [expr {$from + 1}]]
     set group [string range $body $from [expr {$to < 0 ? "end" : $to - 1}]]
-    set pattern [string cat $table {\s*\("\w+"\) \{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(([^)]*)\);}]
+    set pattern [string cat $table {\s*\("\w+"\) \{\s*index_1\("([^"]*)"\);\s*(?:index_2\("([^"]*)"\);\s*)?values\(([^)]*)\);}]
     if {![regexp $pattern $group - one two values]} {
         error "$cell pin $pin $type has no $table table"
     }
     set index_1 [numbers $one "$cell $pin $type index_1"]
-    set index_2 [numbers $two "$cell $pin $type index_2"]
+    set index_2 [expr {$two eq "" ? "" : [numbers $two "$cell $pin $type index_2"]}]
     set rows [lmap {- row} [regexp -all -inline {"([^"]*)"} $values] {numbers $row "$cell $pin $type values"}]
-    if {[llength $rows] != [llength $index_1]
-            || [llength [lsearch -all -not [lmap row $rows {llength $row}] [llength $index_2]]] > 0} {
-        error "$cell pin $pin $type $table is not [llength $index_1] by [llength $index_2]"
+    set shape [expr {$two eq "" ? [list 1 [llength $index_1]] : [list [llength $index_1] [llength $index_2]]}]
+    if {[llength $rows] != [lindex $shape 0]
+            || [llength [lsearch -all -not [lmap row $rows {llength $row}] [lindex $shape 1]]] > 0} {
+        error "$cell pin $pin $type $table is not [join $shape { by }]"
     }
     list $index_1 $index_2 $rows
 }
@@ -95,13 +99,36 @@ proc stated::constraint_table {text cell pin type table} {
 # Linear interpolation in one index: the segment and the weight of its
 # upper end. A point outside the index fails, as no value is stated there.
 proc stated::segment {index x what} {
-    if {$x < [lindex $index 0] || $x > [lindex $index end]} {
+    set first [lindex $index 0]
+    set last [lindex $index end]
+    if {$x < $first - 1e-9 || $x > $last + 1e-9} {
         error "$what $x ns lies outside the table's index [join $index {, }]"
     }
+    # a point within rounding of an end is that end
+    set x [expr {min(max($x, $first), $last)}]
     for {set k 0} {$k < [llength $index] - 2 && $x > [lindex $index $k+1]} {incr k} {}
     set low [lindex $index $k]
     set high [lindex $index $k+1]
     list $k [expr {($x - $low) / ($high - $low)}]
+}
+
+# A table's value at transitions x (index_1) and y (index_2, none for a
+# table of one index), interpolated as STA does, in ns.
+proc stated::interpolate {table x {y ""} {what "the table"}} {
+    lassign $table index_1 index_2 rows
+    lassign [segment $index_1 $x "$what: related transition"] i u
+    if {$index_2 eq ""} {
+        set row [lindex $rows 0]
+        return [expr {(1 - $u) * [lindex $row $i] + $u * [lindex $row $i+1]}]
+    }
+    lassign [segment $index_2 $y "$what: pin transition"] j v
+    set value 0
+    foreach di {0 1} wi [list [expr {1 - $u}] $u] {
+        foreach dj {0 1} wj [list [expr {1 - $v}] $v] {
+            set value [expr {$value + $wi * $wj * [lindex $rows $i+$di $j+$dj]}]
+        }
+    }
+    return $value
 }
 
 # The stated value of a trial as STA interpolates it, and its two slews,
@@ -109,15 +136,8 @@ proc stated::segment {index x what} {
 proc stated::stated_value {text cell trial} {
     lassign $trial name kind pin sense clock pin_transition
     set type [dict get {enable_setup setup_rising recovery_clocked recovery_rising hold_old hold_rising} $kind]
-    lassign [constraint_table $text $cell $pin $type ${sense}_constraint] index_1 index_2 rows
-    lassign [segment $index_1 $clock "$cell $name: CLK transition"] i u
-    lassign [segment $index_2 $pin_transition "$cell $name: $pin transition"] j v
-    set value 0
-    foreach di {0 1} wi [list [expr {1 - $u}] $u] {
-        foreach dj {0 1} wj [list [expr {1 - $v}] $v] {
-            set value [expr {$value + $wi * $wj * [lindex $rows $i+$di $j+$dj]}]
-        }
-    }
+    set table [constraint_table $text $cell $pin $type ${sense}_constraint]
+    set value [interpolate $table $clock $pin_transition "$cell $name"]
     list [expr {$value * 1e-9}] [expr {$clock * 1e-9}] [expr {$pin_transition * 1e-9}]
 }
 

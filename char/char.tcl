@@ -20,6 +20,13 @@ namespace eval ::char {
     variable step 10e-12
     variable largest_step 100e-12
 
+    # Constraint tables take the twin's index at the typical corner at every
+    # corner. It spans the Liberty's max_transition, where the kit's
+    # ss_100C_1v60 index (0.01, 2.5 and 5 ns) would leave every allowed
+    # transition between two points, and constraints bend too much for that.
+    variable constraint_corner tt_025C_1v80
+    variable max_transition 1.5e-9
+
     # the pin that wins with SET_B and RESET_B both low
     variable dominant {ibrel_edfbbp_1 RESET_B ibrel_dfbbp_lc_1 SET_B sky130_fd_sc_hd__dfbbp_1 SET_B}
 
@@ -89,9 +96,8 @@ proc char::index_values {text unit} {
     }
 }
 
-# The index lists of a twin: transitions and loads of its CLK to Q table,
-# and the transitions of its D setup table.
-proc char::indices {twin corner} {
+# The body of a kit cell in the kit Liberty at a corner.
+proc char::twin_body {twin corner} {
     set path [kit_liberty $corner]
     set text [slurp $path]
     set start [string first "cell (\"$twin\")" $text]
@@ -99,18 +105,31 @@ proc char::indices {twin corner} {
         error "no cell $twin in [file tail $path]"
     }
     set end [string first "cell (\"" $text [expr {$start + 10}]]
-    set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    string range $text $start [expr {$end < 0 ? "end" : $end}]
+}
+
+# The index lists of a twin: transitions and loads of its CLK to Q table at
+# the corner, and the transitions of its D setup table at the constraint
+# corner.
+proc char::indices {twin corner} {
+    variable constraint_corner
+    variable max_transition
+    set body [twin_body $twin $corner]
     set q [string first "pin (\"Q\")" $body]
     if {$q < 0 || ![regexp -start $q {cell_rise \("del_1_7_7"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);} \
             $body - one two]} {
-        error "$twin has no CLK to Q table in [file tail $path]"
+        error "$twin has no CLK to Q table in [file tail [kit_liberty $corner]]"
     }
+    set body [twin_body $twin $constraint_corner]
     set d [string first "pin (\"D\")" $body]
     if {$d < 0 || ![regexp -start $d {constraint \("vio_3_3_1"\) \{\s*index_1\("([^"]+)"\);} $body - three]} {
-        error "$twin has no D constraint table in [file tail $path]"
+        error "$twin has no D constraint table in [file tail [kit_liberty $constraint_corner]]"
     }
-    dict create transitions [index_values $one 1e-9] loads [index_values $two 1e-12] \
-        constraint [index_values $three 1e-9]
+    set constraint [index_values $three 1e-9]
+    if {abs([lindex $constraint end] - $max_transition) > 1e-15} {
+        error "the constraint index of $twin ends at [lindex $constraint end] s, not at the max_transition"
+    }
+    dict create transitions [index_values $one 1e-9] loads [index_values $two 1e-12] constraint $constraint
 }
 
 # the level of a port in a state
@@ -716,9 +735,9 @@ proc char::stated {limit pushed} {
 }
 
 # Capture limit L and push-out point P of a constraint at one pair of
-# slews, and the value stated. One ngspice process runs the trial at both
-# ends of the bracket and then halves the bracket of L, and of P where Q
-# moves at the edge, until each is within 0.1 ps or 2% of its value. A
+# slews. One ngspice process runs the trial at both ends of the bracket
+# and then halves the bracket of L, and of P where Q moves at the edge,
+# until each is within 0.1 ps or 2% of its value. A
 # trial captures where Q ends at the expected rail, and is on time where Q
 # has also crossed 50% by the nominal delay (that of the working end) plus
 # the push-out. The bracket lives in ngspice variables, which outlast the
@@ -820,7 +839,12 @@ proc char::search_result {kind values expected moves vdd low high} {
     }
     set limit [list [dict get $values limit_fail] [dict get $values limit_pass]]
     set push [expr {$moves ? [list [dict get $values push_fail] [dict get $values push_pass]] : ""}]
-    dict create limit $limit push $push value [stated $limit [lindex $push 1]]
+    dict create limit $limit push $push
+}
+
+# a search result with the value it states
+proc char::with_value {found} {
+    dict set found value [stated [dict get $found limit] [lindex [dict get $found push] 1]]
 }
 
 # Every constraint table of a cell, each as {name kinds grid}: a kind for
@@ -900,7 +924,7 @@ proc char::constraint {facts corner table folder} {
             incr j
             set k 0
             lappend row [worst [lmap kind $kinds {
-                search $facts $corner $kind $related $slew $folder ${name}_${i}_${j}_[incr k]
+                with_value [search $facts $corner $kind $related $slew $folder ${name}_${i}_${j}_[incr k]]
             }]]
         }
         lappend rows $row

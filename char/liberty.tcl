@@ -183,7 +183,7 @@ proc char::lib_cell {facts parts area} {
             "            fall_capacitance : [lib_number [expr {$fall * 1e12}]];" \
             "            clock : \"[expr {$pin eq "CLK" ? "true" : "false"}]\";" \
             "            direction : \"input\";" \
-            "            max_transition : 1.5000000;" \
+            "            max_transition : [lib_number [expr {$char::max_transition * 1e9}]];" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";" \
             "            internal_power () \{"
@@ -218,7 +218,7 @@ proc char::lib_cell {facts parts area} {
         lappend lines "        pin (\"$output\") \{" "            direction : \"output\";" \
             "            function : \"[expr {$output eq "Q" ? "IQ" : "IQ_N"}]\";" \
             "            max_capacitance : [lib_number [expr {[lindex $loads end] * 1e12}]];" \
-            "            max_transition : 1.5000000;" \
+            "            max_transition : [lib_number [expr {$char::max_transition * 1e9}]];" \
             "            power_down_function : \"(!VPWR + VGND)\";" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";"
@@ -275,7 +275,7 @@ proc char::lib_library {corner cells} {
         "    default_inout_pin_cap : 0.0000000;" \
         "    default_input_pin_cap : 0.0000000;" \
         "    default_output_pin_cap : 0.0000000;" \
-        "    default_max_transition : 1.5000000;" \
+        "    default_max_transition : [lib_number [expr {$char::max_transition * 1e9}]];" \
         "    default_leakage_power_density : 0.0000000;" \
         "    default_operating_conditions : \"$corner\";" \
         "    operating_conditions (\"$corner\") \{" \

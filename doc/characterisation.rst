@@ -1,7 +1,22 @@
 Characterisation
 ================
 
-char/char.tcl characterises each cell of the library list at tt_025C_1v80 and ss_100C_1v60 on the netlist that ``signoff extract`` writes from its layout, with the model header that sign-off writes, and char/liberty.tcl turns the results into lib/ibrel__tt_025C_1v80.lib and lib/ibrel__ss_100C_1v60.lib. Every table takes its indices from the kit cell that the cell replaces (dfrtp_1 for ibrel_edfrtp_1, dfbbp_1 for the two cells with set and reset): seven input transitions by seven loads for delays, seven transitions for input energy, and three transitions by three for constraints. ``make liberty`` runs one job per cell, corner and part, each one ngspice process, and merges one fragment per cell and corner.
+char/char.tcl characterises each cell of the library list at tt_025C_1v80 and ss_100C_1v60 on the netlist that ``signoff extract`` writes from its layout, with the model header that sign-off writes, and char/liberty.tcl turns the results into lib/ibrel__tt_025C_1v80.lib and lib/ibrel__ss_100C_1v60.lib. Every table takes its indices from the kit cell that the cell replaces (dfrtp_1 for ibrel_edfrtp_1, dfbbp_1 for the two cells with set and reset): seven input transitions by seven loads for delays and seven transitions for input energy, at each corner as the kit has them, and three transitions by three for constraints. The constraint tables take the kit's typical-corner transitions at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay and energy transitions (ns)
+     - constraint transitions (ns)
+   * - tt_025C_1v80
+     - 0.01 to 1.5
+     - 0.01, 0.5, 1.5
+   * - ss_100C_1v60
+     - 0.01 to 5
+     - 0.01, 0.5, 1.5
+
+Every pin states a max_transition of 1.5 ns. The kit's own ss_100C_1v60 constraint tables are indexed at 0.01, 2.5 and 5 ns, which would leave every allowed transition between the first two points, and a hold that grows faster than linearly with the CLK transition would be read up to 36 ps too early there (ibrel_edfrtp_1, 1.5 ns CLK and 10 ps D transitions). ``make liberty`` runs one job per cell, corner and part, each one ngspice process, and merges one fragment per cell and corner.
 
 Parts
 -----
@@ -55,9 +70,9 @@ tests/char.test runs the characteriser on a stand-in whose Q never moves (a dela
 Results
 -------
 
-The Liberty in lib/ comes from the ``make liberty`` run of the commit that added the second side states of DE, SET_B and RESET_B. That run took 13 min on 8 jobs and 97 min of processor time. A ``signoff run --only liberty,logic,arcs,rebuilt,spec`` on it passed every item of logic (21) and of arcs (248): each delay and slew table at its grid point and bends, every setup, hold, recovery, removal and pulse width working at its value and disturbed 30% short, and the capacitances, leakage and energies within their factor. Liberty was read by OpenSTA and Yosys; its one open item is that the Verilog models have no specify delays (``verilog:specify`` in signoff/pending).
+The Liberty in lib/ comes from the ``make liberty`` run of the commit that gave the ss_100C_1v60 constraint tables the typical index. That run took 10 min on 8 jobs and 78 min of processor time; the run before it, with the kit's ss_100C_1v60 index, whose slow transitions need long transients, took 13 min and 97 min. A ``signoff run --only liberty,logic,arcs,rebuilt,spec`` on it passed every item of logic (21) and of arcs (248): each delay and slew table at its grid point and bends, every setup, hold, recovery, removal and pulse width working at its value and disturbed 30% short, and the capacitances, leakage and energies within their factor. Liberty was read by OpenSTA and Yosys; its one open item is that the Verilog models have no specify delays (``verilog:specify`` in signoff/pending).
 
-The second side states move these values, among others.
+The second side states move these values, among others. The figures of one side state are those of the Liberty before the change (commit 3d489f1), except the last, which a search with CLK idle alone gave on the typical index.
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +110,20 @@ The second side states move these values, among others.
    * - ibrel_dfbbp_lc_1
      - RESET_B recovery
      - ss_100C_1v60
-     - 2.5 ns
-     - -16.5
-     - -9.5
+     - 1.5 ns
+     - 6.4
+     - 15.9
 
-The benches ibrel_edfrtp_1_stated, ibrel_edfbbp_1_stated and ibrel_dfbbp_lc_1_stated (benches/stated.tcl) try stated values in the second side states on decks written apart from the characteriser, and sign-off holds their eight spec rows at both corners. Each reads its value from the committed Liberty at one grid point: the DE rising setup at 10 ps transitions, and the DE falling setup and the recoveries after a clock edge at the middle transitions of the table.
+The benches ibrel_edfrtp_1_stated, ibrel_edfbbp_1_stated and ibrel_dfbbp_lc_1_stated (benches/stated.tcl) try stated values on decks written apart from the characteriser, and sign-off holds their 15 spec rows at both corners. Each row reads its value from the committed Liberty as STA interpolates it at given transitions: the DE setups in the second stored state, the recoveries after a clock edge during the reset or set, and the hold of a rising D at CLK transitions of 1.5, 1.0 and 0.255 ns, the last two between grid points.
 
 The first run of the characteriser found three faults that the characteriser now avoids: SET_B and RESET_B arcs were measured in one side state where sign-off takes the slowest, the CLK low pulse was searched for loading 1 only where loading 0 needs longer, and the output energy of an event counted the load of the other output where it rose.
+
+Between grid points
+-------------------
+
+STA reads a constraint between grid points by linear interpolation, and a constraint that bends between them is read too early. ``make between`` (benches/between.tcl) searches the capture limit of every side state at the midpoints of each table's index, 16 points of a table of two indices and 2 of one, as the characteriser searches the grid points, and sets the value interpolated from the committed Liberty against the greatest limit there. A value more than 5% or 2 ps below the limit is a miss. The document Constraints between grid points gives the least margin of every table from the run named in it.
+
+In that run the ss_100C_1v60 tables of the hold of D, whose slow-clock figures were read up to 36 ps too early on the kit's index, hold within 0.2 ps of the limit. Three ss_100C_1v60 tables still miss: the non_seq hold of RESET_B and setup of SET_B of ibrel_edfbbp_1 by 3.7 ps at a limit of 70.3 ps, and the RESET_B removal of ibrel_dfbbp_lc_1 by 6.0 ps. At tt_025C_1v80, whose tables are those of the kit's index as before, eleven tables miss, the worst the SET_B removal of ibrel_dfbbp_lc_1 by 20.6 ps and the hold of a rising D of ibrel_edfbbp_1 and ibrel_edfrtp_1 by 9.2 and 8.3 ps at a 0.255 ns CLK transition. These misses stand in signoff/pending. Stating safe values between grid points needs the midpoint searches in every ``make liberty``, which the characteriser does not run yet.
 
 Faults
 ------

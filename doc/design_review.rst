@@ -181,3 +181,7 @@ Faults found in the shipped views
      - DE setup was searched with 0 stored only, recovery with CLK idle only, so stated values failed with 1 stored or after a clock edge during reset.
      - Both side states searched, the worst stated.
      - Spec rows of benches/stated.tcl.
+   * - F2
+     - ss_100C_1v60 constraint tables took the kit's index (0.01, 2.5, 5 ns) below a 1.5 ns max_transition, so a bending hold read up to 36 ps early.
+     - The typical index at both corners.
+     - Spec rows of benches/stated.tcl; make between.

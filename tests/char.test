@@ -186,7 +186,7 @@ test char-4.1 {one CLK to Q point is within 2 ps of a deck written by hand} -bod
 test char-4.2 {the non_seq setup of RESET_B works at its value and is disturbed 30% short, by a second deck} -body {
     set cell sky130_fd_sc_hd__dfbbp_1
     set facts [char::prepare $cell $tt [list [kit_netlist $cell]]]
-    set found [char::search $facts $tt {nonseq_setup RESET_B rise} 10e-12 10e-12 [file join $temp nonseq] nonseq]
+    set found [char::with_value [char::search $facts $tt {nonseq_setup RESET_B rise} 10e-12 10e-12 [file join $temp nonseq] nonseq]]
     set value [dict get $found value]
     set short [expr {$value - 0.3 * abs($value)}]
     set levels {}

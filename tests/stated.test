@@ -27,7 +27,7 @@ test stated-1.2 {the last grid point is read, and a point just past either end f
     list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 1.5 1.6}] \
         [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 1.5 1.6001}} message] $message \
         [catch {point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0.0099 0.02}} message] $message
-} -result {{2.4e-10 1.5e-09 1.6e-09} 1 {ibrel_edfrtp_1 a: DE transition 1.6001 ns lies outside the table's index 0.0200000, 0.6000000, 1.6000000} 1 {ibrel_edfrtp_1 a: CLK transition 0.0099 ns lies outside the table's index 0.0100000, 0.5000000, 1.5000000}}
+} -result {{2.4e-10 1.5e-09 1.6e-09} 1 {ibrel_edfrtp_1 a: pin transition 1.6001 ns lies outside the table's index 0.0200000, 0.6000000, 1.6000000} 1 {ibrel_edfrtp_1 a: related transition 0.0099 ns lies outside the table's index 0.0100000, 0.5000000, 1.5000000}}
 
 test stated-1.11 {between grid points the value is interpolated as STA does, in each segment} -body {
     list [point $liberty ibrel_edfrtp_1 {a enable_setup DE rise 0.255 0.31}] \
@@ -69,6 +69,12 @@ test stated-1.9 {a row short of its index fails} -body {
 test stated-1.10 {a missing Liberty fails} -body {
     stated::run ibrel_edfrtp_1 header.spice [file join $cases char_stuck.spice] [file join $temp none.lib] $temp
 } -returnCodes error -match glob -result {no .subckt ibrel_edfrtp_1 in *}
+
+test stated-1.12 {a table of one index from its own pin is read and interpolated along it} -body {
+    set table [stated::constraint_table $liberty ibrel_edfrtp_1 RESET_B min_pulse_width fall_constraint RESET_B]
+    list [lrange $table 1 2] [format %.3f [stated::interpolate $table 1.0]] \
+        [catch {stated::constraint_table $liberty ibrel_edfrtp_1 RESET_B min_pulse_width fall_constraint CLK} message] $message
+} -result {{{} {{0.2000000 0.3000000 0.5000000}}} 0.400 1 {ibrel_edfrtp_1 pin RESET_B has 0 min_pulse_width groups from CLK where one is expected}}
 
 # decks
 

@@ -45,6 +45,14 @@ library ("stated_case") {
                         "0.0700000, 0.0800000, 0.0900000");
                 }
             }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "min_pulse_width";
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000, 0.5000000, 1.5000000");
+                    values("0.2000000, 0.3000000, 0.5000000");
+                }
+            }
         }
     }
     cell ("ibrel_edfbbp_1") {

@@ -44,6 +44,8 @@ The energy bench runs every cell and the kit cells it replaces on the netlists t
 
 The topology study (`make study`) benches the candidate circuits of the low clock energy flop and of a clock-stopping enable flop on their schematic netlists, beside the kit twins' netlists from the kit's SPICE. It is not part of `make test`, which runs only its tests. Its tables go to build/study/study.rst, `make study-report` copies them to doc/, and the document Topology study gives the choices that the next cells are drawn on.
 
+The between bench (`make between`) searches the capture limit of every constraint at the midpoints of its table's index, as the characteriser searches it at the grid points, and sets the committed Liberty's interpolated value against it. It is not part of `make test`, which runs only its tests. Its table goes to build/between/between.rst, `make between-report` copies it to doc/, and the document Characterisation explains it.
+
 The probe bench (`make probe`) measures the shortest CLK and RESET_B pulses each enable cell takes, the latest RESET_B release after a clock edge that the edge still obeys, and the hold time under a slow clock, beside the kit twins, on the same extracted netlists. It is not part of `make test`, which runs only its tests. Its table goes to build/probe/probe.rst, `make probe-report` copies it to doc/, and the document Short pulses, reset removal and hold under a slow clock explains it.
 
 The block is a small design in which the cells are placed and routed among kit cells by OpenROAD, so that sign-off's routed check can judge them in a real layout. The block and its document, Routed block, are in block/.
@@ -83,7 +85,7 @@ The kit is found at $PDK_ROOT/$PDK, which defaults to /opt/pdk/sky130A. $PYTHON_
 | char/ | the characteriser, which runs each cell's arcs, constraints, capacitance, leakage and energy on its extracted netlist, and its Liberty writer |
 | lib/ | the committed Liberty at each corner, rebuilt by `make liberty` and held equal to the committed copy by sign-off |
 | verilog/ | the functional Verilog model of each cell, kept as source, which nothing rebuilds |
-| benches/ | ngspice benches for function, energy, state sequences, short pulses, the stated constraints in side states that sign-off's arcs check does not take, and the topology study |
+| benches/ | ngspice benches for function, energy, state sequences, short pulses, the stated constraints in side states and at transitions that sign-off's arcs check does not take, constraints between grid points, and the topology study |
 | sim/ | the simulation layer that the benches share: files, corners and model headers, sources and charge meters, the ngspice runner and .meas reader, report tables |
 | block/ | the routed block with its RTL, flow configuration and constraints |
 | signoff/ | the sign-off configuration with the one cell list, its limits and the pending list |
