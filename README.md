@@ -67,6 +67,7 @@ A designer can take four views to an ORFS or LibreLane flow today: the LEF under
 | netgen | LVS, run by sign-off |
 | ngspice | simulation, for characterisation, the energy bench and sign-off |
 | yosys | the kit-only registers of the energy bench, and the block's synthesis in the flow scripts |
+| Icarus Verilog (iverilog, vvp) | tests of the Verilog models |
 | klayout and its Python module | DRC in sign-off, with the Python in $PYTHON_EXE |
 | OpenROAD flow scripts, with openroad, yosys and OpenSTA | placing and routing the block, on the sky130hd platform |
 | GNU time | the flow scripts time each step with it |
