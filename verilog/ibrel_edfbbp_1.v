@@ -23,22 +23,26 @@ module ibrel_edfbbp_1 (
 
     reg state;
 
-    // clocked load
+    // clocked load while neither pin is low
     always @(posedge CLK)
         if (RESET_B && SET_B)
             state <= DE ? D : state;
 
-    // asynchronous levels, reset over set
-    always @(RESET_B or SET_B)
-        if (!RESET_B)
-            state <= 1'b0;
-        else if (!SET_B)
-            state <= 1'b1;
+    // A released pin leaves the other pin's level while that one is still
+    // low, and its own otherwise. Q takes a held level from the pins
+    // themselves, since a pin held from time zero makes no event.
+    always @(posedge RESET_B)
+        state <= !SET_B;
+    always @(posedge SET_B)
+        state <= RESET_B;
+
+    // reset over set
+    wire level = !RESET_B ? 1'b0 : !SET_B ? 1'b1 : state;
 
 `ifdef USE_POWER_PINS
-    assign Q = (VPWR === 1'b1 && VGND === 1'b0) ? state : 1'bx;
+    assign Q = (VPWR === 1'b1 && VGND === 1'b0) ? level : 1'bx;
 `else
-    assign Q = state;
+    assign Q = level;
 `endif
     assign Q_N = ~Q;
 

@@ -21,17 +21,23 @@ module ibrel_edfrtp_1 (
 
     reg state;
 
-    // An unknown DE keeps the state only where D equals it.
-    always @(posedge CLK or negedge RESET_B)
-        if (!RESET_B)
-            state <= 1'b0;
-        else
+    // clocked load while RESET_B is high; an unknown DE keeps the state
+    // only where D equals it
+    always @(posedge CLK)
+        if (RESET_B)
             state <= DE ? D : state;
 
+    // Q takes a held RESET_B from the pin itself, since a pin held from
+    // time zero makes no event, and its release leaves the state cleared.
+    always @(posedge RESET_B)
+        state <= 1'b0;
+
+    wire level = !RESET_B ? 1'b0 : state;
+
 `ifdef USE_POWER_PINS
-    assign Q = (VPWR === 1'b1 && VGND === 1'b0) ? state : 1'bx;
+    assign Q = (VPWR === 1'b1 && VGND === 1'b0) ? level : 1'bx;
 `else
-    assign Q = state;
+    assign Q = level;
 `endif
 
 endmodule
