@@ -1,7 +1,8 @@
-# Stated constraints of the committed Liberty, tried on the extracted cell in
+# Stated figures of the committed Liberty, tried on the extracted cell in
 # side states and at transitions that sign-off's arcs check does not take.
-# Each trial is a deck written here, apart from the characteriser, and prints
-# Q over VPWR after the edge under test.
+# Each trial is a deck written here, apart from the characteriser. A
+# constraint trial prints Q over VPWR after the edge under test, and a
+# transition trial the stated output transition over the one simulated.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] sim sim.tcl]
 
@@ -13,9 +14,10 @@ namespace eval ::stated {
     variable slew 0.1224745e-9
     variable load 0.5e-15
 
-    # Trials of each cell: name, kind, pin, sense of the constraint table,
-    # and the CLK and pin transitions in ns, at which the value is read from
-    # the table as STA reads it.
+    # Trials of each cell: name, kind, pin, sense of the table, and the CLK
+    # and pin transitions in ns (for a transition trial, the CLK transition
+    # and the output load in pF), at which the value is read from the table
+    # as STA reads it.
     variable trials {
         ibrel_edfrtp_1 {
             {de_setup_rise_q1 enable_setup DE rise 0.01 0.01}
@@ -23,6 +25,7 @@ namespace eval ::stated {
             {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
             {d_hold_rise_between hold_old D rise 1.0 0.1224745}
             {d_hold_rise_fast_clock hold_old D rise 0.255 0.01}
+            {q_rise_transition transition Q rise 0.2236068 0.0005}
         }
         ibrel_edfbbp_1 {
             {de_setup_rise_q1 enable_setup DE rise 0.01 0.01}
@@ -32,11 +35,13 @@ namespace eval ::stated {
             {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
             {d_hold_rise_between hold_old D rise 1.0 0.1224745}
             {d_hold_rise_fast_clock hold_old D rise 0.255 0.01}
+            {q_rise_transition transition Q rise 0.2236068 0.0005}
         }
         ibrel_dfbbp_lc_1 {
             {reset_recovery_clocked recovery_clocked RESET_B rise 1.5 1.5}
             {set_recovery_clocked recovery_clocked SET_B rise 1.5 1.5}
             {d_hold_rise_slow_clock hold_old D rise 1.5 0.01}
+            {qn_rise_transition transition Q_N rise 0.01 0.0005}
         }
     }
 }
@@ -70,7 +75,7 @@ proc stated::constraint_table {text cell pin type table {related CLK}} {
     set body [string range $body $at [expr {$next < 0 ? "end" : $next - 1}]]
     set found {}
     foreach {group from kind} [regexp -all -inline \
-            {timing \(\) \{\s*related_pin : "(\w+)";\s*timing_type : "(\w+)";} $body] {
+            {timing \(\) \{\s*related_pin : "(\w+)";\s*(?:timing_sense : "\w+";\s*)?timing_type : "(\w+)";} $body] {
         if {$from eq $related && $kind eq $type} {
             lappend found [string first $group $body]
         }
@@ -131,14 +136,20 @@ proc stated::interpolate {table x {y ""} {what "the table"}} {
     return $value
 }
 
-# The stated value of a trial as STA interpolates it, and its two slews,
-# in seconds.
+# The stated value of a trial as STA interpolates it, in seconds, and its
+# CLK and pin transitions in seconds, or its CLK transition and output load
+# in farads.
 proc stated::stated_value {text cell trial} {
-    lassign $trial name kind pin sense clock pin_transition
+    lassign $trial name kind pin sense clock second
+    if {$kind eq "transition"} {
+        set table [constraint_table $text $cell $pin rising_edge ${sense}_transition]
+        set value [interpolate $table $clock $second "$cell $name"]
+        return [list [expr {$value * 1e-9}] [expr {$clock * 1e-9}] [expr {$second * 1e-12}]]
+    }
     set type [dict get {enable_setup setup_rising recovery_clocked recovery_rising hold_old hold_rising} $kind]
     set table [constraint_table $text $cell $pin $type ${sense}_constraint]
-    set value [interpolate $table $clock $pin_transition "$cell $name"]
-    list [expr {$value * 1e-9}] [expr {$clock * 1e-9}] [expr {$pin_transition * 1e-9}]
+    set value [interpolate $table $clock $second "$cell $name"]
+    list [expr {$value * 1e-9}] [expr {$clock * 1e-9}] [expr {$second * 1e-9}]
 }
 
 # A pwl from level first through events {time level}, each a straight ramp
@@ -163,11 +174,16 @@ proc stated::source {name first events slew} {
 # the other level, and releases it the stated recovery before the edge under
 # test, which must load D. A hold trial stores one level, turns D to the
 # other well before the edge under test and back the stated hold after it;
-# the edge must load the old level.
-proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
+# the edge must load the old level. A transition trial stores the level
+# from which the output makes its edge, and times that edge from 20% to 80%
+# at 1 ps steps. The last argument is the pin's transition, or for a
+# transition trial the load on every output.
+proc stated::deck {cell ports header netlist trial value clock_slew second vdd} {
     variable slew
     variable load
     lassign $trial name kind pin sense
+    set pin_slew [expr {$kind eq "transition" ? $slew : $second}]
+    set output_load [expr {$kind eq "transition" ? $second : $load}]
     set unit [expr {max(2e-9, 2 * [ramp $clock_slew], 2 * [ramp $pin_slew])}]
     set edge [expr {8 * $unit}]
     set levels [dict create CLK 0 D 1 DE 1 SET_B 1 RESET_B 0]
@@ -194,6 +210,13 @@ proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
             dict set events D [list [expr {5 * $unit}] $old [expr {$edge + $value}] [expr {!$old}]]
             set expected $old
         }
+        transition {
+            # the level of Q after the output's edge, the other one stored
+            set expected [expr {($pin eq "Q") == ($sense eq "rise")}]
+            set stored [expr {!$expected}]
+            dict set levels D $stored
+            dict set events D [list [expr {5 * $unit}] $expected]
+        }
         recovery_clocked {
             set stored [expr {$pin eq "SET_B"}]
             dict set levels D [expr {!$stored}]
@@ -205,7 +228,9 @@ proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
             error "no trial of kind $kind"
         }
     }
-    dict set slews $pin $pin_slew
+    if {$kind ne "transition"} {
+        dict set slews $pin $pin_slew
+    }
     set lines [list "* $name of $cell at the stated value [format %.1f [expr {$value * 1e12}]] ps" \
         ".include $header" ".include $netlist" "vvpwr vpwr 0 {vdd}"]
     set nodes {}
@@ -215,7 +240,7 @@ proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
             VPWR - VPB {lappend nodes vpwr}
             Q - Q_N {
                 lappend nodes [node $port]
-                lappend lines "c[node $port] [node $port] 0 [number $load]"
+                lappend lines "c[node $port] [node $port] 0 [number $output_load]"
             }
             default {
                 if {![dict exists $levels $port]} {
@@ -228,33 +253,55 @@ proc stated::deck {cell ports header netlist trial value clock_slew pin_slew} {
             }
         }
     }
+    set step [expr {$kind eq "transition" ? "1p" : "10p"}]
     lappend lines "xdut $nodes $cell" \
-        ".tran 1p [number [expr {10 * $unit}]] 0 10p" \
+        ".tran 1p [number [expr {10 * $unit}]] 0 $step" \
         ".meas tran q_before find par('v(q)/vdd') at=[number [expr {6 * $unit}]]" \
-        ".meas tran q_after find par('v(q)/vdd') at=[number [expr {9.9 * $unit}]]" .end
+        ".meas tran q_after find par('v(q)/vdd') at=[number [expr {9.9 * $unit}]]"
+    if {$kind eq "transition"} {
+        set node [node $pin]
+        set from [number [expr {$edge - [ramp $clock_slew] / 2}]]
+        set one [expr {($sense eq "rise" ? 0.2 : 0.8) * $vdd}]
+        set two [expr {($sense eq "rise" ? 0.8 : 0.2) * $vdd}]
+        lappend lines ".meas tran transition trig v($node) val=$one $sense=1 td=$from\
+            targ v($node) val=$two $sense=1 td=$from"
+    }
+    lappend lines .end
     list [join $lines \n] $stored $expected
 }
 
-# Q over VPWR after the edge of each trial of a cell. The stored level must
-# be in place before the edge, or the trial tells nothing.
+# The figure of each trial of a cell: Q over VPWR after the edge, or the
+# stated transition over the one simulated. The stored level must be in
+# place before the edge, and Q must reach its level after it, or the trial
+# tells nothing.
 proc stated::run {cell header netlist liberty folder} {
     variable trials
     if {![dict exists $trials $cell]} {
         error "no trials for $cell"
     }
     set ports [subckt_ports $cell [list $netlist]]
+    set vdd [supply [slurp $header]]
     set text [slurp $liberty]
     set lines {}
     foreach trial [dict get $trials $cell] {
-        set name [lindex $trial 0]
-        lassign [stated_value $text $cell $trial] value clock_slew pin_slew
-        lassign [deck $cell $ports $header $netlist $trial $value $clock_slew $pin_slew] deck stored
-        set values [measures [ngspice $folder $name $deck] {q_before q_after}]
+        lassign $trial name kind
+        lassign [stated_value $text $cell $trial] value clock_slew second
+        lassign [deck $cell $ports $header $netlist $trial $value $clock_slew $second $vdd] deck stored expected
+        set wanted [expr {$kind eq "transition" ? {q_before q_after transition} : {q_before q_after}}]
+        set values [measures [ngspice $folder $name $deck] $wanted]
         set before [dict get $values q_before]
         if {$stored ? $before < 0.9 : $before > 0.1} {
             error "$name: Q is [format %.2f $before] of the supply before the edge, where $stored is stored"
         }
-        lappend lines [format "%s = %.4f" $name [dict get $values q_after]]
+        if {$kind ne "transition"} {
+            lappend lines [format "%s = %.4f" $name [dict get $values q_after]]
+            continue
+        }
+        set after [dict get $values q_after]
+        if {$expected ? $after < 0.9 : $after > 0.1} {
+            error "$name: Q is [format %.2f $after] of the supply after the edge, where $expected is loaded"
+        }
+        lappend lines [format "%s = %.4f" $name [expr {$value / [dict get $values transition]}]]
     }
     return $lines
 }

@@ -32,6 +32,20 @@ library ("stated_case") {
                 }
             }
         }
+        pin ("Q") {
+            direction : "output";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000, 0.5000000");
+                    index_2("0.0005000, 0.0025000");
+                    values("0.0500000, 0.1500000", \
+                        "0.1000000, 0.2000000");
+                }
+            }
+        }
         pin ("RESET_B") {
             direction : "input";
             timing () {
