@@ -15,10 +15,14 @@ namespace eval ::char {
     # time from one event of a sequence to the next, long enough for the
     # slowest ramp and the largest load at the slow corner
     variable spacing 10e-9
-    # Output edges take small steps through the truncation error, which
-    # trtol 0.5 holds within 1.5 ps of 1 ps steps on 20-80% transitions.
+    # Output edges take small steps through the truncation error, not
+    # through the largest step. The delay runs read 20% to 80% transitions
+    # between time points, which trtol 0.5 leaves up to 7% long at 65 ps,
+    # and trtol 0.1 within 2% of 1 ps steps; the other runs keep 0.5.
     variable step 10e-12
     variable largest_step 100e-12
+    variable trtol 0.5
+    variable delay_trtol 0.1
 
     # Constraint tables take the twin's index at the typical corner at every
     # corner. It spans the Liberty's max_transition, where the kit's
@@ -168,12 +172,15 @@ proc char::instance {suffix facts load} {
 }
 
 # the first lines of a deck: title, model header and netlists
-proc char::head {title facts header} {
+proc char::head {title facts header {trtol ""}} {
+    if {$trtol eq ""} {
+        set trtol $char::trtol
+    }
     set lines [list "* $title" $header]
     foreach netlist [dict get $facts netlists] {
         lappend lines ".include [file normalize $netlist]"
     }
-    lappend lines ".option reltol=1e-4 trtol=0.5"
+    lappend lines ".option reltol=1e-4 trtol=$trtol"
 }
 
 proc char::deck {title facts corner body stop measures} {
@@ -185,8 +192,8 @@ proc char::deck {title facts corner body stop measures} {
 }
 
 # a deck whose analyses a .control block runs, and the names it prints
-proc char::control_deck {title facts header body control} {
-    set deck [join [list {*}[head $title $facts $header] {*}$body .control {*}$control .endc .end] \n]
+proc char::control_deck {title facts header body control {trtol ""}} {
+    set deck [join [list {*}[head $title $facts $header $trtol] {*}$body .control {*}$control .endc .end] \n]
     set names [lmap {- measured echoed} [regexp -all -inline -line {^(?:meas\s+tran\s+(\w+)|echo "(\w+) =)} $deck] {
         string tolower [expr {$measured ne "" ? $measured : $echoed}]
     }]
@@ -224,7 +231,9 @@ proc char::parameter_instance {facts load} {
 # the side inputs take their levels, RESET_B clears Q and SET_B then sets
 # it. Each arc is {related output sense time}, the time that of the related
 # pin's 50% point; an arc met in several states keeps its slowest delay.
-proc char::delay_sequence {facts} {
+# The side inputs change a step apart, which the longest ramp must fit, or
+# the ramps of one pin would overlap.
+proc char::delay_sequence {facts longest} {
     variable spacing
     set first [dict create CLK 0 D 1 DE 1 SET_B 1 RESET_B 0]
     set events [dict create RESET_B [list [expr {$spacing / 5}] 1]]
@@ -238,7 +247,7 @@ proc char::delay_sequence {facts} {
         }
         set t [expr {$t + 2 * $spacing}]
     }
-    set step [expr {$spacing / 4}]
+    set step [expr {max($spacing / 4, 1.1 * $longest)}]
     set sides [expr {[dict get $facts enable] ? {CLK D DE} : {CLK D}}]
     for {set code 0} {$code < (1 << [llength $sides])} {incr code} {
         # load 1, then the side state
@@ -277,9 +286,10 @@ proc char::delay_tables {facts corner slews loads folder} {
     variable spacing
     variable step
     variable largest_step
+    variable delay_trtol
     set header [header $corner]
     set vdd [supply $header]
-    lassign [delay_sequence $facts] first events arcs stop
+    lassign [delay_sequence $facts [ramp [tcl::mathfunc::max {*}$slews]]] first events arcs stop
     set mid [expr {$vdd / 2}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
@@ -319,7 +329,7 @@ proc char::delay_tables {facts corner slews loads folder} {
             }
         }
     }
-    lassign [control_deck "delays of [dict get $facts cell] at $corner" $facts $header $body $control] deck wanted
+    lassign [control_deck "delays of [dict get $facts cell] at $corner" $facts $header $body $control $delay_trtol] deck wanted
     set values [measures [ngspice $folder delays $deck] $wanted]
     set result [dict create]
     set i 0

@@ -40,6 +40,8 @@ Parts
      - setup and hold of D and DE, recovery and removal of SET_B and RESET_B, non_seq setup and hold between them, and the least pulse widths of CLK high and low and of SET_B and RESET_B low, each in the side states of the next table
      - setup_rising, hold_rising, recovery_rising, removal_rising, non_seq_setup_rising, non_seq_hold_rising and min_pulse_width tables
 
+Every run steps through its transients as the truncation error allows, up to 100 ps between points. The delay runs read each 20% to 80% output transition between time points, so they hold the truncation error tighter (ngspice's trtol at 0.1, the other runs 0.5), which keeps the transitions within 2% of a run at 1 ps steps where the looser setting gave them up to 7% long.
+
 A constraint is searched in each of its side states, and the table states the greatest value, which is the least safe, since every setting grows toward safety.
 
 .. list-table::
@@ -70,7 +72,7 @@ tests/char.test runs the characteriser on a stand-in whose Q never moves (a dela
 Results
 -------
 
-The Liberty in lib/ comes from the ``make liberty`` run of the commit that gave the ss_100C_1v60 constraint tables the typical index. That run took 10 min on 8 jobs and 78 min of processor time; the run before it, with the kit's ss_100C_1v60 index, whose slow transitions need long transients, took 13 min and 97 min. A ``signoff run --only liberty,logic,arcs,rebuilt,spec`` on it passed every item of logic (21) and of arcs (248): each delay and slew table at its grid point and bends, every setup, hold, recovery, removal and pulse width working at its value and disturbed 30% short, and the capacitances, leakage and energies within their factor. Liberty was read by OpenSTA and Yosys; its one open item is that the Verilog models have no specify delays (``verilog:specify`` in signoff/pending).
+The constraint, pin and leakage parts of the Liberty in lib/ come from the ``make liberty`` run of the commit that gave the ss_100C_1v60 constraint tables the typical index. That run took 10 min on 8 jobs and 78 min of processor time; the run before it, with the kit's ss_100C_1v60 index, whose slow transitions need long transients, took 13 min and 97 min. The delay parts come from the runs of the commit that tightened their step control, which left the other parts alone; each took about 1.5 times as long as before, 93 to 245 s with six running at once. A ``signoff run --only liberty,logic,arcs,rebuilt,spec`` on that Liberty passed every item of logic (21) and of arcs (254): each delay and slew table at its grid point and bends, every setup, hold, recovery, removal and pulse width working at its value and disturbed 30% short, and the capacitances, leakage and energies within their factor. Liberty was read by OpenSTA and Yosys; its one open item is that the Verilog models have no specify delays (``verilog:specify`` in signoff/pending).
 
 The second side states move these values, among others. The figures of one side state are those of the Liberty before the change (commit 3d489f1), except the last, which a search with CLK idle alone gave on the typical index.
 
@@ -114,7 +116,7 @@ The second side states move these values, among others. The figures of one side 
      - 6.4
      - 15.9
 
-The benches ibrel_edfrtp_1_stated, ibrel_edfbbp_1_stated and ibrel_dfbbp_lc_1_stated (benches/stated.tcl) try stated values on decks written apart from the characteriser, and sign-off holds their 15 spec rows at both corners. Each row reads its value from the committed Liberty as STA interpolates it at given transitions: the DE setups in the second stored state, the recoveries after a clock edge during the reset or set, and the hold of a rising D at CLK transitions of 1.5, 1.0 and 0.255 ns, the last two between grid points.
+The benches ibrel_edfrtp_1_stated, ibrel_edfbbp_1_stated and ibrel_dfbbp_lc_1_stated (benches/stated.tcl) try stated values on decks written apart from the characteriser, and sign-off holds their 18 spec rows at both corners. Each row reads its value from the committed Liberty as STA interpolates it at given transitions: the DE setups in the second stored state, the recoveries after a clock edge during the reset or set, the hold of a rising D at CLK transitions of 1.5, 1.0 and 0.255 ns, the last two between grid points, and one output transition of each cell at 0.5 fF against a run at 1 ps steps. In that run the stated transitions lie 0.7% to 1.6% above the simulated ones, where they lay 4.8% to 7.2% above before the delay runs' step control was tightened.
 
 The first run of the characteriser found three faults that the characteriser now avoids: SET_B and RESET_B arcs were measured in one side state where sign-off takes the slowest, the CLK low pulse was searched for loading 1 only where loading 0 needs longer, and the output energy of an event counted the load of the other output where it rose.
 

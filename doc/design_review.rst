@@ -185,3 +185,7 @@ Faults found in the shipped views
      - ss_100C_1v60 constraint tables took the kit's index (0.01, 2.5, 5 ns) below a 1.5 ns max_transition, so a bending hold read up to 36 ps early.
      - The typical index at both corners.
      - Spec rows of benches/stated.tcl; make between.
+   * - F3
+     - Models never applied a pin held low from time zero; delay runs read 20-80% transitions between coarse points, 7% long at ss.
+     - Q taken from held pins; trtol 0.1 in delay runs.
+     - tests/verilog.test; transition rows of benches/stated.tcl.

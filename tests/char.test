@@ -168,6 +168,20 @@ test char-5.6 {the side state with the greater value is kept, in both orders} -b
     lmap order [list [list $a $b] [list $b $a]] {format %.1f [expr {[dict get [char::worst $order] value] * 1e12}]}
 } -result {-11.7 -11.7}
 
+test char-5.7 {the delay sequence spaces each pin's events by more than the longest ramp, and by a quarter spacing at short ramps} -body {
+    set facts [dict replace [lc_facts] enable 1 inputs {CLK D DE RESET_B SET_B}]
+    lmap longest {8.333e-9 1e-12} {
+        lassign [char::delay_sequence $facts $longest] - events
+        set least 1
+        dict for {pin list} $events {
+            foreach {a -} [lrange $list 0 end-2] {b -} [lrange $list 2 end] {
+                set least [expr {min($least, $b - $a)}]
+            }
+        }
+        expr {$least > $longest ? [format %.3g $least] : "overlap at [format %.3g $least]"}
+    }
+} -result {9.17e-9 2.5e-9}
+
 # hand checks
 
 test char-4.1 {one CLK to Q point is within 2 ps of a deck written by hand} -body {
