@@ -57,7 +57,7 @@ proc stated::numbers {text what} {
     return $values
 }
 
-# One constraint table of a cell's pin from a Liberty text, as
+# One table of a cell's pin from a Liberty text, as
 # {index_1 index_2 rows} in ns. A table of one index has no index_2 and one
 # row.
 proc stated::constraint_table {text cell pin type table {related CLK}} {

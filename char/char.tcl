@@ -747,12 +747,12 @@ proc char::stated {limit pushed} {
 # Capture limit L and push-out point P of a constraint at one pair of
 # slews. One ngspice process runs the trial at both ends of the bracket
 # and then halves the bracket of L, and of P where Q moves at the edge,
-# until each is within 0.1 ps or 2% of its value. A
-# trial captures where Q ends at the expected rail, and is on time where Q
-# has also crossed 50% by the nominal delay (that of the working end) plus
-# the push-out. The bracket lives in ngspice variables, which outlast the
-# plot of each transient, as vectors do not; comparisons are written gt and
-# lt, as ngspice would take > and < for redirections.
+# until each is within 0.1 ps or 2% of its value. A trial captures where Q
+# ends at the expected rail, and is on time where Q has also crossed 50% by
+# the nominal delay (that of the working end) plus the push-out. The
+# bracket lives in ngspice variables, which outlast the plot of each
+# transient, as vectors do not; comparisons are written gt and lt, as
+# ngspice would take > and < for redirections.
 proc char::search {facts corner kind related_slew slew folder name} {
     variable step
     variable largest_step

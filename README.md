@@ -32,7 +32,7 @@ The other cells of the plan follow in later releases.
 
 `make` draws every cell from its sources into build/: the schematic netlists (build/netlist), the GDS (build/gds) and the LEF (build/lef), and it writes each cell's schematic picture into doc/. `make help` lists every target with a line each. `make test` runs our tcltest suite (`make check`), builds, simulates each cell's schematic on its function bench (`make bench`), measures the energy and timing of each cell beside its kit twins (`make energy`), characterises every cell into Liberty at both corners (`make liberty`), places and routes the block (`make block`), runs `signoff run signoff/ibrel.toml` whole, and then holds each layout fault of that run to the rule it plants (`make fault-rules`). CI runs `make test` too.
 
-JOBS sets the number of parallel jobs of the build, energy and Liberty stages of `make test` and the NUM_CORES of the block's flow, and it defaults to the number of cores. From a clean clone, `make test` took 1444 s with JOBS=8 on 8 cores (CI run at commit e042ed8), its stages 140, 2, 4, 71, 811, 102 and 313 s (check, build, bench, energy, liberty, block, signoff). With JOBS=2 it took 539 s at commit 3f4bcf0, before the characteriser and the third cell; that has not been measured since.
+JOBS sets the number of parallel jobs of the build, energy and Liberty stages of `make test` and the NUM_CORES of the block's flow, and it defaults to the number of cores. From a clean clone, `make test` took 1250 s with JOBS=8 on 8 cores (CI run at commit 5a94937), its stages 134, 1, 4, 56, 580, 91 and 382 s (check, build, bench, energy, liberty, block, signoff). With JOBS=2 it took 539 s at commit 3f4bcf0, before the characteriser and the third cell; that has not been measured since.
 
 The characteriser in char/ writes Liberty for every cell at tt_025C_1v80 and ss_100C_1v60, one make job per cell, corner and part: the delay and output transition tables, the pin capacitances and input energies, leakage in every input state, and each constraint table. Each constraint search finds the capture limit and the 10% push-out point in one ngspice process and states a value that works and is disturbed 30% short of itself, which the Liberty writer checks again for every value. `make liberty` writes build/lib/, and `make liberty-views` copies it over the committed lib/, which sign-off holds equal to the rebuilt one.
 
