@@ -903,8 +903,8 @@ proc char::constraint_tables {facts} {
     return $tables
 }
 
-# The search result of the side state with the greatest value, which is
-# the least safe, since settings grow toward safety.
+# The search result of the side state that needs the greatest value,
+# since settings grow toward safety.
 proc char::worst {found} {
     set worst ""
     foreach entry $found {

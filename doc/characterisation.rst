@@ -42,7 +42,7 @@ Parts
 
 Every run steps through its transients as the truncation error allows, up to 100 ps between points. The delay runs read each 20% to 80% output transition between time points, so they hold the truncation error tighter (ngspice's trtol at 0.1, the other runs 0.5), which keeps the transitions within 2% of a run at 1 ps steps where the looser setting gave them up to 7% long.
 
-A constraint is searched in each of its side states, and the table states the greatest value, which is the least safe, since every setting grows toward safety.
+A constraint is searched in each of its side states, and the table states the greatest of the values, that of the side state that needs the most, since every setting grows toward safety.
 
 .. list-table::
    :header-rows: 1
