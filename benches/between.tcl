@@ -65,10 +65,8 @@ proc between::measure {facts corner part folder} {
     if {$table eq ""} {
         error "[dict get $facts cell] has no part $part"
     }
-    lassign $table name kinds grid
-    if {[llength [lindex $kinds 0]] == 1} {
-        set kinds [list $kinds]
-    }
+    lassign $table name - grid
+    set kinds [char::kinds $table]
     set lines {}
     set n 0
     foreach point [points [dict get $facts indices constraint] $grid] {
@@ -139,11 +137,7 @@ proc between::jobs {} {
     variable corners
     set jobs {}
     foreach cell [::ibrel::library::cells] {
-        set lef [file join $between::root lef $cell.lef]
-        lassign [::ibrel::lef::read $lef] - - - pins
-        set order [list CLK D DE RESET_B SET_B VGND VNB VPB VPWR Q Q_N]
-        set ports [lmap port $order {expr {[dict exists $pins $port] ? $port : [continue]}}]
-        set facts [char::port_facts $cell $ports]
+        set facts [char::lef_facts $cell [file join $between::root lef $cell.lef]]
         foreach corner $corners {
             foreach table [char::constraint_tables $facts] {
                 lappend jobs $cell/$corner/[lindex $table 0]

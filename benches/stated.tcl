@@ -152,20 +152,6 @@ proc stated::stated_value {text cell trial} {
     list [expr {$value * 1e-9}] [expr {$clock * 1e-9}] [expr {$second * 1e-9}]
 }
 
-# A pwl from level first through events {time level}, each a straight ramp
-# centred on its time.
-proc stated::source {name first events slew} {
-    set half [expr {[ramp $slew] / 2}]
-    set points [list 0 [expr {$first ? "{vdd}" : 0}]]
-    set level $first
-    foreach {time value} $events {
-        lappend points [number [expr {$time - $half}]] [expr {$level ? "{vdd}" : 0}] \
-            [number [expr {$time + $half}]] [expr {$value ? "{vdd}" : 0}]
-        set level $value
-    }
-    return "v$name $name 0 pwl([join $points { }])"
-}
-
 # The deck of one trial. RESET_B is low at first, an edge at 2u loads the
 # stored level, CLK falls at 4u and the edge under test comes at 8u. An
 # enable trial stores Q = 1 and then turns D to 0; DE rising the stated
@@ -249,7 +235,7 @@ proc stated::deck {cell ports header netlist trial value clock_slew second vdd} 
                 lappend nodes [node $port]
                 set list [expr {[dict exists $events $port] ? [dict get $events $port] : {}}]
                 set ramp [expr {[dict exists $slews $port] ? [dict get $slews $port] : $slew}]
-                lappend lines [source [node $port] [dict get $levels $port] $list $ramp]
+                lappend lines "v[node $port] [node $port] 0 [pwl [dict get $levels $port] $list $vdd $ramp]"
             }
         }
     }

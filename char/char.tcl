@@ -903,6 +903,12 @@ proc char::constraint_tables {facts} {
     return $tables
 }
 
+# the kinds of a constraint table, one for each side state
+proc char::kinds {table} {
+    set kinds [lindex $table 1]
+    expr {[llength [lindex $kinds 0]] == 1 ? [list $kinds] : $kinds}
+}
+
 # The search result of the side state that needs the greatest value,
 # since settings grow toward safety.
 proc char::worst {found} {
@@ -919,10 +925,8 @@ proc char::worst {found} {
 # related slews, each over the constrained slews (or one entry). A table of
 # several kinds, one for each side state, keeps the greatest value.
 proc char::constraint {facts corner table folder} {
-    lassign $table name kinds grid
-    if {[llength [lindex $kinds 0]] == 1} {
-        set kinds [list $kinds]
-    }
+    lassign $table name - grid
+    set kinds [kinds $table]
     set slews [dict get $facts indices constraint]
     set rows {}
     set i 0
@@ -974,6 +978,17 @@ proc char::measure_part {facts corner part folder} {
 source [file join $::char::root char liberty.tcl]
 source [file join $::char::root rules lef.tcl]
 
+# Facts of a cell from the ports of its LEF, which exists before anything is
+# built.
+proc char::lef_facts {cell lef} {
+    lassign [::ibrel::lef::read $lef] name - - pins
+    if {$name ne $cell} {
+        error "$lef holds $name, not $cell"
+    }
+    set order [list CLK D DE RESET_B SET_B VGND VNB VPB VPWR Q Q_N]
+    port_facts $cell [lmap port $order {expr {[dict exists $pins $port] ? $port : [continue]}}]
+}
+
 # the part files of a cell and corner, read back
 proc char::read_parts {facts folder} {
     set parts [dict create]
@@ -1001,13 +1016,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     error "usage: tclsh char/char.tcl parts CELL LEF"
                 }
                 lassign $argv - cell lef
-                lassign [::ibrel::lef::read $lef] name - - pins
-                if {$name ne $cell} {
-                    error "$lef holds $name, not $cell"
-                }
-                set order [list CLK D DE RESET_B SET_B VGND VNB VPB VPWR Q Q_N]
-                set ports [lmap port $order {expr {[dict exists $pins $port] ? $port : [continue]}}]
-                puts [join [char::parts [char::port_facts $cell $ports]] " "]
+                puts [join [char::parts [char::lef_facts $cell $lef]] " "]
             }
             part {
                 if {[llength $argv] != 6} {

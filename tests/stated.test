@@ -82,26 +82,26 @@ test stated-2.1 {an enable trial stores 1 with DE high, then DE rises the stated
     lassign [stated::deck ibrel_edfrtp_1 {CLK D DE RESET_B VGND VNB VPB VPWR Q} h.spice n.spice \
         {a enable_setup DE rise} 150e-12 10e-12 10e-12 1.8] deck stored expected
     list $stored $expected [regexp -inline -line {^vde .*$} $deck] [regexp -inline -line {^vclk .*$} $deck]
-} -result {1 0 {{vde de 0 pwl(0 {vdd} 1.099167e-08 {vdd} 1.100833e-08 0 1.584167e-08 0 1.585833e-08 {vdd})}} {{vclk clk 0 pwl(0 0 3.991667e-09 0 4.008333e-09 {vdd} 7.991667e-09 {vdd} 8.008333e-09 0 1.599167e-08 0 1.600833e-08 {vdd})}}}
+} -result {1 0 {{vde de 0 pwl(0 1.8 1.099167e-08 1.8 1.100833e-08 0.0 1.584167e-08 0.0 1.585833e-08 1.8)}} {{vclk clk 0 pwl(0 0.0 3.991667e-09 0.0 4.008333e-09 1.8 7.991667e-09 1.8 8.008333e-09 0.0 1.599167e-08 0.0 1.600833e-08 1.8)}}}
 
 test stated-2.2 {a recovery trial holds its pin through the first edge and releases it the stated value before the second} -body {
     lassign [stated::deck ibrel_dfbbp_lc_1 {CLK D RESET_B SET_B VGND VNB VPB VPWR Q Q_N} h.spice n.spice \
         {a recovery_clocked SET_B rise} -20e-12 10e-12 10e-12 1.8] deck stored expected
     list $stored $expected [regexp -inline -line {^vset_b .*$} $deck] [regexp -inline -line {^vd .*$} $deck]
-} -result {1 0 {{vset_b set_b 0 pwl(0 0 1.601167e-08 0 1.602833e-08 {vdd})}} {{vd d 0 pwl(0 0)}}}
+} -result {1 0 {{vset_b set_b 0 pwl(0 0.0 1.601167e-08 0.0 1.602833e-08 1.8)}} {{vd d 0 pwl(0 0.0)}}}
 
 test stated-2.6 {a hold trial stores 1, turns D to 0 well before the edge and back to 1 the stated hold after it} -body {
     lassign [stated::deck ibrel_edfrtp_1 {CLK D DE RESET_B VGND VNB VPB VPWR Q} h.spice n.spice \
         {a hold_old D rise} -30e-12 10e-12 10e-12 1.8] deck stored expected
     list $stored $expected [regexp -inline -line {^vd .*$} $deck]
-} -result {1 0 {{vd d 0 pwl(0 {vdd} 9.991667e-09 {vdd} 1.000833e-08 0 1.596167e-08 0 1.597833e-08 {vdd})}}}
+} -result {1 0 {{vd d 0 pwl(0 1.8 9.991667e-09 1.8 1.000833e-08 0.0 1.596167e-08 0.0 1.597833e-08 1.8)}}}
 
 test stated-2.7 {a transition trial stores the other level, loads every output alike and times the edge from 20% to 80%} -body {
     lassign [stated::deck ibrel_dfbbp_lc_1 {CLK D RESET_B SET_B VGND VNB VPB VPWR Q Q_N} h.spice n.spice \
         {a transition Q_N rise} 70e-12 10e-12 0.5e-15 1.8] deck stored expected
     list $stored $expected [regexp -all -inline -line {^c.*$} $deck] [regexp -inline -line {^vd .*$} $deck] \
         [regexp -inline -line {^\.meas tran transition .*$} $deck] [regexp -inline -line {^\.tran .*$} $deck]
-} -result {1 0 {{cq q 0 5.000000e-16} {cq_n q_n 0 5.000000e-16}} {{vd d 0 pwl(0 {vdd} 9.897938e-09 {vdd} 1.010206e-08 0)}} {{.meas tran transition trig v(q_n) val=0.36000000000000004 rise=1 td=1.599167e-08 targ v(q_n) val=1.4400000000000002 rise=1 td=1.599167e-08}} {{.tran 1p 2.000000e-08 0 1p}}}
+} -result {1 0 {{cq q 0 5.000000e-16} {cq_n q_n 0 5.000000e-16}} {{vd d 0 pwl(0 1.8 9.897938e-09 1.8 1.010206e-08 0.0)}} {{.meas tran transition trig v(q_n) val=0.36000000000000004 rise=1 td=1.599167e-08 targ v(q_n) val=1.4400000000000002 rise=1 td=1.599167e-08}} {{.tran 1p 2.000000e-08 0 1p}}}
 
 test stated-2.8 {a stand-in whose output never makes its edge fails, rather than giving a ratio} -body {
     set text [string map {ibrel_edfrtp_1 ibrel_dfbbp_lc_1} $liberty]
